@@ -1,0 +1,45 @@
+VENV ?= .venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+GDS = build/gds/cdac_test.gds build/gds/cdac_array.gds
+GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
+LIBRARY = $(wildcard awatile/*.py)
+
+.PHONY: all test unit signoff signoff-primitives signoff-sar-adc clean
+
+all: $(GENERATED) $(GDS)
+
+build/generated/weights.toml: sar_adc/weights.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) sar_adc/weights.py --write $@
+
+build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awatile/tables.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) schematic/cdac.py cdac_test primitives/cdac_test.toml $@
+
+build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
+
+build/gds/cdac_test.gds: primitives/cdac_test.py primitives/cdac_test.toml $(LIBRARY)
+	$(PYTHON) primitives/cdac_test.py $@
+
+build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY)
+	$(PYTHON) sar_adc/cdac_array.py $@
+
+test: unit signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: signoff-primitives signoff-sar-adc
+
+signoff-primitives: all
+	signoff run signoff/primitives.toml
+
+signoff-sar-adc: all
+	signoff run signoff/sar_adc.toml
+
+clean:
+	rm -rf build

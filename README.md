@@ -1,0 +1,34 @@
+# awatile
+
+awatile is a Python library that turns the SKY130 device generators of Magic into reusable layout primitives, and a 10-bit, 1 MS/s, 3.3 V fully differential asynchronous SAR ADC built from them. Every layout and netlist is rebuilt from source. Magic draws each kit device with the PDK's own generator, and `klayout.db` places and wires the devices into one composite cell for each generator script.
+
+The library comes first. Its first primitive is the common-centroid array of `cap_mim_m3_1` units with a dummy ring and shielded bottom-plate routes, which is also the capacitor DAC of the converter. The blocks of the converter that are not built yet are listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | derives and proves the DAC weights, writes every schematic that is generated, and builds every layout from source into `build/` |
+| `make test` | runs the unit tests and both sign-off configurations whole |
+
+`.ci/run` installs what the two commands need (Debian packages and a Python virtual environment in `.venv`), runs `make test` and prints `signoff/pending`.
+
+## Tools
+
+The flow needs Magic, Netgen, ngspice and KLayout's Python module, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/primitives.toml` signs off the library's test cells and `signoff run signoff/sar_adc.toml` signs off the converter. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the design is not signed off yet.
+
+## Repository
+
+| folder | content |
+|---|---|
+| `awatile/` | the library: batch Magic runs, placement and wiring, the capacitor array |
+| `primitives/` | generators of the library's test cells |
+| `sar_adc/` | the converter: weights and the generators of its cells |
+| `schematic/` | schematics of record, and the generator of the capacitor array netlists |
+| `benches/` | the project's own benches that sign-off runs |
+| `studies/` | measurements that support a limit or a design choice |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, with the inputs the project wrote in `tests/cases/` |
+| `doc/` | reference documents, the review table and the measurements |
