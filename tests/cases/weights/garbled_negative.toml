@@ -1,0 +1,15 @@
+# garbled: BOT3 is negative
+lsb_net = "BOT0"
+[units]
+BOT9 = 237
+BOT8 = 128
+BOT7 = 68
+BOT6 = 36
+BOT5 = 20
+BOT4 = 10
+BOT3 = -6
+BOT2 = 3
+BOT1 = 2
+BOT0 = 1
+BOTP = 16
+BOTH = 1
