@@ -1,0 +1,169 @@
+Capacitor array
+===============
+
+``awatile.capacitor_array`` draws a common-centroid array of ``sky130_fd_pr__cap_mim_m3_1`` units for any weight table. Every unit is the kit's own 2 x 2 um device, drawn by Magic's generator through ``awatile.magic``, and the array is placed and wired with ``klayout.db``. The same weight table drives the layout and the schematic, so the two can only differ through a fault in one generator, which LVS finds.
+
+The converter uses the array as the capacitor DAC of each side (``cdac_array``, 528 units). The library's test cell ``cdac_test`` is a 4-bit binary array of 15 units.
+
+Placement
+---------
+
+The active units fill the smallest grid of odd width and odd height that holds them, as close to square as possible, and a ring of dummy units surrounds it. The net named as the LSB in the table takes the centre position. Every other net is placed in pairs that are mirrored through the centre, so its centroid is the centre of the array. The pairs are dealt out in order of their distance from the centre, each to the net that is furthest behind its share, so that every large weight is spread over all radii of the array.
+
+A net with an odd count cannot be made of mirrored pairs alone. Two such nets with three or more units take a triple of positions whose offsets sum to zero and its mirror image, so both keep their centroid at the centre. A net of one unit is paired with another odd item at mirrored positions on the top and bottom edge of the active grid. A position that no unit fills (a spare) becomes a dummy and always sits on the bottom edge, so that the top-plate strap of its column is never interrupted.
+
+The converter's table of 528 units gives a grid of 23 x 23 positions with one spare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - units
+     - placement
+   * - BOT0 (LSB)
+     - 1
+     - the centre
+   * - BOT9 and BOT2
+     - 237 and 3
+     - a mirrored triple each near the centre, the rest in mirrored pairs
+   * - BOTH (half step)
+     - 1
+     - top edge of the centre column
+   * - spare
+     - 1
+     - bottom edge of the centre column, a dummy
+   * - every other net
+     - even
+     - mirrored pairs
+
+The half-step unit is the only net whose centroid is not the centre. It is a single unit, so a gradient moves it by a fraction of one unit's mismatch.
+
+Layout
+------
+
+Every dummy unit has both plates on VSS. Magic's rules keep any metal 3 that is not the plate at least 1.34 um away from a MIM (capm.11), and a plate wider than 3 um needs 0.4 um to other metal 3 (met3.3d). The array is built around these two rules.
+
+- Rows of units are 1.14 um apart, with no metal 3 between them.
+- Each column of units is followed by a gap that holds the bottom-plate tracks of that column. A grounded metal 3 strip covers the gap, 0.4 um from the plates on their contact side and 1.34 um from the MIMs of the next column.
+- Each unit's plate is reached by a via stack beside its MIM and a metal 1 stub under the plate to a metal 2 track of its net in the gap. The tracks run down to metal 1 trunks below the array, under a grounded metal 3 plane, and every trunk ends in a metal 2 pin on the left.
+- The top plates are joined by a metal 4 strap down every column and a metal 4 join below the first active row. A short metal 4 strap along every row gap and one beside every unit's bottom-plate contact give every unit the same top-plate metal around it, including the units at the edge of the array.
+- No bottom-plate wire runs under the top-plate metal without the metal 3 shield between them.
+
+.. list-table:: Geometry
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - unit (capacitor top plate)
+     - 2 x 2 um
+   * - row pitch
+     - 3.54 um
+   * - column pitch, 12 nets
+     - 11.22 um
+   * - track pitch in a gap
+     - 0.40 um
+   * - trunk pitch
+     - 0.46 um
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - TOP
+     - metal 4
+     - common top plate
+   * - one per net of the table (BOT9 to BOT0, BOTP, BOTH in the converter)
+     - metal 2
+     - bottom plate of that weight
+   * - VSS
+     - metal 3
+     - shield, trunk plane and dummy units
+
+Results
+-------
+
+Each weight is measured in ngspice on the extracted netlist as the capacitance from its bottom-plate net to TOP at 1 MHz, with every other port at AC ground. It is given in units of the mean unit capacitance (the sum of all bottom-plate capacitances over the number of units). The kit's MIM model gives 9.245 fF for a unit at tt (2.0 fF/um2 over a drawn side of 2 um widened by 0.15 um). In the extracted test array the wiring adds 17.35 fF between TOP and the bottom plates at every corner, about 1.16 fF for each of its 15 units.
+
+The limit on the test array is one standard deviation of the kit's mismatch of a single unit, 0.0047 / 2.15 = 0.22% of a unit, so that the array as drawn is limited by the kit's matching and not by its wiring. A Monte Carlo of 1000 units with the kit's mismatch models gave 0.215% (``studies/mim_mismatch.py --count 1000 --seed 11``).
+
+The test array was measured by ``signoff run signoff/primitives.toml``.
+
+.. list-table:: cdac_test
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit capacitance (fF)
+     - 10.402
+     - 12.396
+     - 8.674
+   * - BOT3 (8 units)
+     - 8.0005
+     - 8.0004
+     - 8.0006
+   * - BOT2 (4 units)
+     - 3.9988
+     - 3.9990
+     - 3.9985
+   * - BOT1 (2 units)
+     - 2.0004
+     - 2.0003
+     - 2.0004
+   * - BOT0 (1 unit)
+     - 1.0003
+     - 1.0003
+     - 1.0004
+   * - largest error (units), at most 0.0022
+     - 0.0012
+     - 0.0010
+     - 0.0015
+   * - top plate to ground (fF)
+     - 14.65
+     - 14.65
+     - 14.65
+
+The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_weights``. No row of the specification applies to the array before calibration, so these figures are recorded and gate nothing.
+
+.. list-table:: cdac_array
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit capacitance (fF)
+     - 10.401
+     - 12.395
+     - 8.673
+   * - BOT9 (237 units)
+     - 237.07
+     - 237.05
+     - 237.08
+   * - BOT8 (128 units)
+     - 127.93
+     - 127.94
+     - 127.92
+   * - BOT7 (68 units)
+     - 67.966
+     - 67.971
+     - 67.959
+   * - BOTP (16 units)
+     - 16.028
+     - 16.024
+     - 16.034
+   * - largest error (units)
+     - 0.068
+     - 0.057
+     - 0.082
+   * - top plate to ground (fF)
+     - 343.1
+     - 343.1
+     - 343.1
+
+The largest error of the full array is about twice the standard deviation of the MSB's random mismatch (0.0022 x 237 ^ 0.5 = 0.034 units). Its source has not been isolated. It is a difference of about 0.01 fF in the wiring coupling of a unit between nets, and calibration removes it in the converter. An array that must match to its random mismatch without calibration cannot use this generator as it stands.
+
+The areas given by sign-off are 1,222 um2 for ``cdac_test`` and 26,976 um2 for ``cdac_array``.

@@ -1,0 +1,145 @@
+Design review table
+===================
+
+This table holds every finding against the converter's design: the findings of the review of the plan (identifiers OP, LM and BU, from the design review of the converter plan), the cases of the second review of the plan (SR), and the faults that the project found while building (AW). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A cover that names a block, bench or fault that is not built yet is planned, and the block's row in ``signoff/pending`` stays open until it exists.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - OP-1
+     - With one LSB of raw resolution, weight errors of 0.05 LSB rms after calibration give missing or double codes in about a quarter of the Monte Carlo samples.
+     - breaks ``dnl_max`` and ``dnl_min``
+     - A twelfth decision with a half-step unit on one side, so the raw resolution is half an LSB. The 10-bit code is scaled to the calibrated full scale, and ``cal_error`` holds the calibration.
+     - The weights proof at a quarter LSB (``tests/test_weights.py`` and every ``make``). Planned: a behavioural DNL test with a known weight gap, with the calibration model, and the ``static`` bench.
+   * - OP-2
+     - A transient in ngspice has no device noise, so the S-curve of the noise bench has zero width, and ``.noise`` reads low or nan with a fully-on ``nfet_g5v0d10v5`` switch in the path.
+     - ``noise_sigma`` met by construction
+     - ``trnoise`` sources across the input pair and latch 1 with densities from a ``.noise`` run without switches, a time step of at most 10 ps, and the hand estimate held by ``noise_ratio``.
+     - Planned: the ``noise`` bench and the test that halves the preamplifier load.
+   * - OP-3
+     - The first comparison fires when CLK falls, before the bottom plates reach VCM, so the sign is decided on noise.
+     - breaks ``sndr``, ``dnl_*``, ``carry_errors``
+     - A fixed hold and reset sequence in ``clock_gen``, with the first comparison 20 ns after CLK falls.
+     - Planned: the ``settling`` bench at the first comparison, and the ``convert`` bench.
+   * - OP-4
+     - A signed kickback or settling error meets a lone maximum by being negative.
+     - false pass or false failure
+     - Rows with a lone maximum are printed as magnitudes, and ``trim.range_lsb`` is the smaller direction.
+     - The array weight bench prints a magnitude, and its tests pick the worst net with an error of each sign (``tests/test_cdac_weights.py``). Planned: the same tests for every comparator and settling bench.
+   * - OP-5
+     - One LSB at the comparator is about 5.9 mV at ff_cold, and latch 1 adds offset after a preamplifier gain of about 2.
+     - breaks ``offset_residual``, misstates ``noise_sigma`` and ``trim_range``
+     - Comparator benches drive through bench capacitors equal to the array of the corner plus the bound ``top_parasitic``. Latch-1 inputs of at least 18 um2. A trim range of at least 3 LSB each way.
+     - Planned: the ``offset``, ``trim`` and ``noise`` benches and the ``top_parasitic`` row.
+   * - LM-1
+     - With one LSB of raw resolution the clean design already fails ``dnl_min``, so the planted MSB fault cannot turn a passing row into a failing one.
+     - breaks ``dnl_*`` and the MSB fault
+     - The half-step decision of OP-1.
+     - The weights proof names the gap of a 300-unit MSB (``tests/test_weights.py``). Planned: the ``static`` bench at 10 samples and the fault ``msb_past_redundancy``.
+   * - LM-2
+     - The four major carries lie inside the MSB margin, so a conversion there recovers from a wrong sign while inputs beyond 38 units are wrong by hundreds of codes.
+     - breaks ``sndr`` unseen by ``carry_errors``
+     - The hold and reset phase of OP-3, and a conversion at -0.98 of full scale at every corner in the CI form of the ``convert`` bench.
+     - Planned: the ``convert`` bench.
+   * - LM-3
+     - Calibration pairs with inputs beyond about 495 LSB clip in one quantization and pull every weight.
+     - breaks ``dnl_*``, ``sndr``, ``cal_error``
+     - Calibration inputs within 490 LSB, and a pair with an end code in either word is discarded.
+     - Planned: a calibration test with full-scale inputs that must converge within ``cal_error``.
+   * - LM-4
+     - A trim on the preamplifier outputs scales with I/gm of the input pair and covers less than 1 LSB at ss, -40 C and 3.0 V.
+     - breaks ``trim_range`` and ``offset_residual``
+     - Charge injected into the top plates from binary MOS capacitors switched between VREFN and VREFP.
+     - Planned: the ``trim`` bench at the corners, the crossings study, and the offset bench with a code held from 3.3 V at 3.0 V and 3.6 V.
+   * - LM-5
+     - The shorted-bootstrap fault removes a probed inner net, so ngspice stops and the fault is a crash instead of a catch.
+     - breaks CI
+     - The stress figure has its own ``stress`` bench, and the ``dynamic`` bench probes only ports of ``sample_dac``.
+     - Planned: the fault ``bootstrap_cap_shorted``, run on a clean copy and on the fault.
+   * - BU-1
+     - Transistor-level conversions, a 128-point FFT and repeated faults add up to about 550 core-minutes.
+     - CI cannot land
+     - A CI budget of 100 core-minutes with an allowance for each part, 32 transistor-level points and a fitted sampler, and early measurements.
+     - The early measurement of the array's sign-off time (measurements document). Planned: the time of one extracted conversion.
+   * - BU-2
+     - The timing table had no phase between sampling and the first comparison.
+     - as OP-3
+     - Fixed with OP-3.
+     - As OP-3.
+   * - BU-3
+     - A 0.3 ns tracking constant through every switch needs about 70 uW of gate drive.
+     - breaks ``power`` at ss_hot
+     - The distortion target applies to the input switches only, and the top plates use a three-switch arrangement sized for 20 ns.
+     - Planned: the ``dynamic`` and ``convert`` benches.
+
+Second review of the plan
+-------------------------
+
+The four cases below were found by reading the plan. Each holds for the plan as written. None of the blocks that they concern is built yet, so each rule is written into the description of the block's open row in ``signoff/pending`` and must be shown by the block's own bench when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR-1
+     - In calibration at ss_hot the direct quantization ends at about 500 ns and the reverse one runs until about 1020 ns, but CLK rises at 750 ns and the plan lets every CLK rise reset the sequence register, clear EOC and return the trim capacitors. The reverse word is lost or shifted by the whole trim. At tt the pair ends before 750 ns, so the one transistor-level pair that the plan runs does not show it.
+     - breaks calibration, unseen by ``cal_error``
+     - The sequence reset, EOC and the trim return are driven from the sampling phase of ``clock_gen``, which skips the middle CLK pulse of a calibration pair. The transistor-level pair runs at ss_hot with a trim code other than zero.
+     - Planned: ``clock_gen`` and ``sar_logic`` (open rows ``awatile:cell:clock_gen`` and ``awatile:cell:sar_logic``) and the calibration pair of the ``convert`` bench.
+   * - SR-2
+     - The calibration loop needs the direct and the reverse word of each sample, but D has one 12-bit port valid while EOC is high, and EOC falls only when CLK rises. Either the direct word is gone or D changes while EOC is high.
+     - the finished converter cannot be calibrated
+     - In calibration each word gets its own EOC pulse of a stated minimum length, the direct word first, with D held during the pulse. The reverse quantization starts after it.
+     - Planned: ``sar_logic`` (open row ``awatile:cell:sar_logic``), with both words read at the pins of ``sar_adc`` in the ``convert`` bench.
+   * - SR-3
+     - After a conversion of VINP = 0.05 V and VINN = 3.25 V, the next sample reverses the inputs. The input switches move the bottom plates by about 3.2 V within a few ns while the top-plate switches (up to 20 ns) cannot follow, so the top plates head for about +4.7 V and -1.5 V. The n+ junctions of the top-plate switches then conduct into the substrate. The ``sample_dac`` benches start from VCM, so none shows it.
+     - latch-up and leakage risk that ngspice does not model
+     - After CLK rises, the bottom plates are held at VCM with the top-plate switches closed (about 60 ns) before the inputs are connected. A full-scale reversal after a real conversion is simulated and the top-plate voltages are checked against the rails.
+     - Planned: ``sample_dac`` (open row ``awatile:cell:sample_dac``) and its benches.
+   * - SR-4
+     - Releasing the preamplifier reset leaves a differential voltage of variance 2kT/C on its outputs, about 0.5 kT/C at the input with a gain of 2, against about 1.33 kT/C for the input pair. The bench injects noise only for the input pair and latch 1, so a reported 0.09 LSB can be about 0.105 LSB. The hand estimate omits the same term, so ``noise_ratio`` cannot show it.
+     - ``noise_sigma`` can pass while its limit is missed
+     - At each reset release a seeded random differential charge gives 2kT/C of variance on the preamplifier outputs, and the hand estimate carries the same term.
+     - Planned: the ``noise`` bench (open row ``sar_adc:spec:noise_sigma``).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AW-1
+     - The plan takes the mismatch of ``cap_mim_m3_1`` as 2.8% over the square root of the area, 1.3% for a unit. The kit's mismatch model divides 0.47% by the square root of the area (0.22% for a 2 x 2 um unit), and 2.7% is the global spread of the capacitance per area, which does not enter a mismatch sample. The plan's figures for the MSB spread (0.2 unit) and for the DNL of one-LSB resolution are therefore six times too pessimistic.
+     - plan figures wrong, no row affected
+     - None to the design, which keeps its half step and calibration. The limit on the test array's weights uses the kit's figure. The MSB fault (237 to 300 units) lies 25 units past the redundancy of the MSB and does not depend on the mismatch.
+     - The study ``studies/mim_mismatch.py`` (0.215% over 1000 units) and its test at 400 units (``tests/test_mim_mismatch.py``).
+   * - AW-2
+     - Magic's rules keep every metal 3 that is not the plate at least 1.34 um from a MIM (capm.11). A shield of 0.6 um lines between all units failed DRC.
+     - DRC
+     - Metal 3 shield strips lie only over the column gaps where the bottom-plate tracks run, 1.14 um from a plate on its MIM side. Rows are 1.14 um apart with no metal 3 between them.
+     - DRC in both sign-off runs.
+   * - AW-3
+     - A unit at the edge of the array sees the VSS plates of the dummy ring where an inner unit sees the top plate of its neighbour. In the first draw of the test array the right-hand column lost about 0.03 fF of top-plate coupling, 0.3% of a unit.
+     - weight error of the array as drawn
+     - Top-plate metal is placed beside every unit (a strap along every row gap and one beside every bottom-plate contact), so every unit sees the same top-plate metal.
+     - The row ``cdac_weight_error`` on the test array. The full array's remaining error is recorded in the capacitor array document.
