@@ -1,0 +1,63 @@
+Run times
+=========
+
+The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two cores. The times below were measured on a design machine of eight cores, with the full-size capacitor array (``cdac_array``, 528 units and a ring of 96 dummy units) as the only laid-out cell of the converter. Core time is user plus system time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - core time
+   * - ``make`` from an empty ``build/``, Magic drawing the unit first
+     - 1.4 s
+     - 1.4 s
+   * - ``python -m pytest -q tests`` (95 tests)
+     - 20.7 s and 20.9 s
+     - 21.5 s
+   * - ``signoff run signoff/primitives.toml``
+     - 4.0 s and 4.6 s
+     - 7.7 s and 7.8 s
+   * - ``signoff run signoff/sar_adc.toml``, all eight cores
+     - 6.0 s and 6.1 s
+     - 9.4 s and 9.6 s
+   * - ``taskset -c 0,1 signoff run signoff/sar_adc.toml``
+     - 6.7 s and 7.8 s
+     - 9.9 s and 11.3 s
+   * - ``signoff extract signoff/sar_adc.toml cdac_array``
+     - 1.8 s, and 1.7 s on two cores
+     - 2.5 s, and 1.8 s on two cores
+   * - one run of the array weight bench on one core
+     - 0.31 s to 0.43 s
+     - the same
+   * - ``.ci/run`` on a clean clone, with an empty ``HOME``
+     - 38.7 s
+     - 44.8 s
+
+Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only.
+
+Against the budget
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - allowance (core-minutes)
+     - measured (core-minutes)
+   * - unit tests and build from source
+     - 4
+     - 0.4
+   * - primitives sign-off
+     - 8
+     - 0.13
+   * - DRC, LVS and extraction of the converter's cells
+     - 12
+     - 0.19, for ``cdac_array`` alone
+
+The full array fits its allowance with a wide margin, so no change to the CI form is needed for it. The other cells of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
+
+Bench time-outs
+---------------
+
+Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy.
