@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from awatile.layout import CellBuilder
-from awatile.tables import TableError, check_table
+from awatile.tables import TableError, check_table, read_table
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 SPARE = None
@@ -310,6 +310,13 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     first = min(joined)
     builder.pin("m4", top_net, first - TOP_STRAP / 2, gaps[0] - JOIN / 2, first + TOP_STRAP / 2, gaps[0] + JOIN / 2)
     return builder, placement
+
+
+def write_cell(name, table_path, output):
+    """The generator script of one array cell: its table in, its GDS out."""
+    table, centre_net = read_table(table_path)
+    builder, _ = build(name, table, centre_net)
+    return builder.write(output)
 
 
 def snap(value, grid=0.005):

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Capacitor array weights from the extracted netlist, for signoff as a command bench.
-
-Usage: python3 benches/cdac_weights.py TABLE CELL
-"""
+"""Capacitor array weights from the extracted netlist, run by signoff as a command bench."""
 
 import math
 import os

@@ -139,7 +139,7 @@ Found while building
      - Metal 3 shield strips lie only over the column gaps where the bottom-plate tracks run, 1.14 um from a plate on its MIM side. Rows are 1.14 um apart with no metal 3 between them.
      - DRC in both sign-off runs.
    * - AW-3
-     - A unit at the edge of the array sees the VSS plates of the dummy ring where an inner unit sees the top plate of its neighbour. In the first draw of the test array the right-hand column lost about 0.03 fF of top-plate coupling, 0.3% of a unit.
+     - A unit at the edge of the array sees the VSS plates of the dummy ring where an inner unit sees the top plate of its neighbour. In a probe extraction of an earlier draw (a 3 x 5 array with one net for each mirrored pair, not kept in the repository) the units of the two edge columns had about 0.03 fF less top-plate coupling than the inner ones, 0.3% of a unit.
      - weight error of the array as drawn
      - Top-plate metal is placed beside every unit (a strap along every row gap and one beside every bottom-plate contact), so every unit sees the same top-plate metal.
      - The row ``cdac_weight_error`` on the test array. The full array's remaining error is recorded in the capacitor array document.

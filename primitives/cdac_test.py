@@ -3,17 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from awatile import capacitor_array, tables
-
-TABLE = Path(__file__).with_suffix(".toml")
-
-
-def main():
-    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac_test.gds")
-    table, centre_net = tables.read_table(TABLE)
-    builder, _ = capacitor_array.build("cdac_test", table, centre_net)
-    builder.write(output)
-
+from awatile import capacitor_array
 
 if __name__ == "__main__":
-    main()
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac_test.gds"
+    capacitor_array.write_cell("cdac_test", Path(__file__).with_suffix(".toml"), output)

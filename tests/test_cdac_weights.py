@@ -1,5 +1,3 @@
-"""Tests of benches/cdac_weights.py on stand-in arrays, and on the extracted cdac_test with the kit's models."""
-
 import os
 import re
 import subprocess
