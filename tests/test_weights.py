@@ -314,3 +314,12 @@ def test_negative_gap_count_is_refused():
     result = run("--table", CASES / "msb300.toml", "--max-gaps", "-1")
     assert result.returncode == 2
     assert "at least 1" in result.stderr
+
+
+def test_internal_disagreement_is_an_error_not_a_verdict(monkeypatch, capsys):
+    import sar_adc.weights as weights
+
+    # a comparator model that is off by one LSB must stop the proof instead of passing or failing it
+    monkeypatch.setattr(weights, "_reconstructions", lambda x, steps, last: [x + 4 * last])
+    assert weights.main(["--check-only"]) == 2
+    assert "internal error" in capsys.readouterr().err
