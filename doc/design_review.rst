@@ -132,7 +132,7 @@ Found while building
      - The plan takes the mismatch of ``cap_mim_m3_1`` as 2.8% over the square root of the area, 1.3% for a unit. The kit's mismatch model divides 0.47% by the square root of the area (0.22% for a 2 x 2 um unit), and 2.7% is the global spread of the capacitance per area, which does not enter a mismatch sample. The plan's figures for the MSB spread (0.2 unit) and for the DNL of one-LSB resolution are therefore six times too pessimistic.
      - plan figures wrong, no row affected
      - None to the design, which keeps its half step and calibration. The limit on the test array's weights uses the kit's figure. The MSB fault (237 to 300 units) lies 25 units past the redundancy of the MSB and does not depend on the mismatch.
-     - The study ``studies/mim_mismatch.py`` (0.215% over 1000 units) and its test at 400 units (``tests/test_mim_mismatch.py``).
+     - The study ``studies/mim_mismatch.py --count 1000 --seed 11`` (0.215% over 1000 units) and its test at 400 units (``tests/test_mim_mismatch.py``).
    * - AW-2
      - Magic's rules keep every metal 3 that is not the plate at least 1.34 um from a MIM (capm.11). A shield of 0.6 um lines between all units failed DRC.
      - DRC
