@@ -1,31 +1,42 @@
 VENV ?= .venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+BASE_PYTHON ?= /usr/bin/python3
+PYTHON = $(VENV)/bin/python
+ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 GDS = build/gds/cdac_test.gds build/gds/cdac_array.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
 LIBRARY = $(wildcard awatile/*.py)
 
-.PHONY: all test unit signoff signoff-primitives signoff-sar-adc clean
+.PHONY: all environment test unit signoff signoff-primitives signoff-sar-adc clean
 
 all: $(GENERATED) $(GDS)
 
-build/generated/weights.toml: sar_adc/weights.py
+environment: $(ENVIRONMENT)
+
+# made again from scratch when the requirements change, so that a dropped package cannot linger
+$(ENVIRONMENT): requirements.txt pyproject.toml
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps --no-build-isolation -e .
+	touch $@
+
+build/generated/weights.toml: sar_adc/weights.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) sar_adc/weights.py --write $@
 
-build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awatile/tables.py
+build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_test primitives/cdac_test.toml $@
 
-build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py
+build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
 
-build/gds/cdac_test.gds: primitives/cdac_test.py primitives/cdac_test.toml $(LIBRARY)
+build/gds/cdac_test.gds: primitives/cdac_test.py primitives/cdac_test.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/cdac_test.py $@
 
-build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY)
+build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@
 
 test: unit signoff

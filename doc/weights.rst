@@ -204,9 +204,11 @@ option             effect
 ================== ==========================================================
 
 ``--write`` cannot be combined with ``--table`` or ``--check-only``, because
-only a derived table is written. A derived table that fails the proof is not
-written. A full scale that needs more than :math:`2^{22}` grid points is
-refused as bad input.
+only a derived table is written. ``--table`` and ``--check-only`` cannot be
+combined either, because one proves a given table and the other derives one.
+Each of these pairs exits with status 2 before anything is proved. A derived
+table that fails the proof is not written. A full scale that needs more than
+:math:`2^{22}` grid points is refused as bad input.
 
 =========== ============================================================
 exit status meaning

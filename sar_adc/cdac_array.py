@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
 from awatile import capacitor_array
 
 if __name__ == "__main__":

@@ -540,6 +540,9 @@ def main(argv=None):
     if args.write and (args.table or args.check_only):
         parser.error("--write goes with neither --table nor --check-only: "
                      "only a derived table is written")
+    if args.table and args.check_only:
+        parser.error("--table and --check-only exclude each other: --table proves the table in FILE, "
+                     "--check-only derives a table and proves it")
     if args.full and not args.table:
         parser.error("--full goes with --table")
     if args.max_gaps < 1:

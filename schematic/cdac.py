@@ -1,10 +1,7 @@
 """Writes the schematic of a capacitor array from its weight table."""
 
 import argparse
-import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from awatile import tables
 

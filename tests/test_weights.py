@@ -279,6 +279,18 @@ def test_cli_write_with_table_is_refused(tmp_path):
     assert process.returncode == 2 and not (tmp_path / "x.toml").exists()
 
 
+@pytest.mark.parametrize("arguments", [
+    ["--table", COMMITTED, "--check-only"],
+    ["--check-only", "--table", COMMITTED],
+])
+def test_cli_table_with_check_only_is_refused(arguments):
+    # the committed table proves cleanly, so only the option pair can fail the run
+    process = run(*arguments)
+    assert process.returncode == 2
+    assert "--table and --check-only exclude each other" in process.stderr
+    assert "PASS" not in process.stdout
+
+
 # table file
 
 def test_write_round_trip(tmp_path):

@@ -10,10 +10,12 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | derives and proves the DAC weights, writes every schematic that is generated, and builds every layout from source into `build/` |
-| `make test` | runs the unit tests and both sign-off configurations whole |
+| `make` | makes the Python environment, derives and proves the DAC weights, writes every schematic that is generated, and builds every layout from source into `build/` |
+| `make test` | does the same where it is not done yet, then runs the unit tests and both sign-off configurations whole |
 
-`.ci/run` installs what the two commands need (Debian packages and a Python virtual environment in `.venv`), runs `make test` and prints `signoff/pending`.
+Both commands make the virtual environment `.venv` with `/usr/bin/python3` (the variable `BASE_PYTHON` names another interpreter) when it is missing or older than `requirements.txt` or `pyproject.toml`, install the pinned packages into it and install `awatile` into it as an editable package. `.ci/run` installs the Debian packages that this needs (`make` and `python3-venv`), checks that the tools below are on `PATH`, runs `make test` and prints `signoff/pending`.
+
+The library alone installs with `pip install .` from the repository root, which gives the package `awatile` and its dependency on KLayout's Python module. The converter's scripts, benches and studies are not part of the package and run from the checkout.
 
 ## Tools
 
