@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding against the converter's design: the findings of the review of the plan (identifiers OP, LM and BU, from the design review of the converter plan), the cases of the second review of the plan (SR), and the faults that the project found while building (AW). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A cover that names a block, bench or fault that is not built yet is planned, and the block's row in ``signoff/pending`` stays open until it exists.
+This table holds every finding against the converter's design: the findings of the review of the plan (identifiers OP, LM and BU, from the design review of the converter plan), the cases of the second review of the plan (SR), the findings of the review of the revised plan (RV), and the faults that the project found while building (AW). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A cover that names a block, bench or fault that is not built yet is planned, and the block's row in ``signoff/pending`` stays open until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -96,7 +96,7 @@ The four cases below were found by reading the plan. Each holds for the plan as 
      - fix
      - covered by
    * - SR-1
-     - In calibration at ss_hot the direct quantization ends at about 500 ns and the reverse one runs until about 1020 ns, but CLK rises at 750 ns and the plan lets every CLK rise reset the sequence register, clear EOC and return the trim capacitors. The reverse word is lost or shifted by the whole trim. At tt the pair ends before 750 ns, so the one transistor-level pair that the plan runs does not show it.
+     - In calibration at ss_hot the direct quantization ends at about 500 ns and the reverse one runs until about 1020 ns (1.06 us in the revised plan, see RV-4), but CLK rises at 750 ns and the plan lets every CLK rise reset the sequence register, clear EOC and return the trim capacitors. The reverse word is lost or shifted by the whole trim. At tt the pair ends before 750 ns, so the one transistor-level pair that the plan runs does not show it.
      - breaks calibration, unseen by ``cal_error``
      - The sequence reset, EOC and the trim return are driven from the sampling phase of ``clock_gen``, which skips the middle CLK pulse of a calibration pair. The transistor-level pair runs at ss_hot with a trim code other than zero.
      - Planned: ``clock_gen`` and ``sar_logic`` (open rows ``awatile:cell:clock_gen`` and ``awatile:cell:sar_logic``) and the calibration pair of the ``convert`` bench.
@@ -113,8 +113,48 @@ The four cases below were found by reading the plan. Each holds for the plan as 
    * - SR-4
      - Releasing the preamplifier reset leaves a differential voltage of variance 2kT/C on its outputs, about 0.5 kT/C at the input with a gain of 2, against about 1.33 kT/C for the input pair. The bench injects noise only for the input pair and latch 1, so a reported 0.09 LSB can be about 0.105 LSB. The hand estimate omits the same term, so ``noise_ratio`` cannot show it.
      - ``noise_sigma`` can pass while its limit is missed
-     - At each reset release a seeded random differential charge gives 2kT/C of variance on the preamplifier outputs, and the hand estimate carries the same term.
+     - At each reset release a seeded random differential charge gives 2kT/C of variance on the preamplifier outputs. The fix first added the same term to the hand estimate; RV-3 below replaces that part, and ``noise_ratio`` is taken without the term on either side.
      - Planned: the ``noise`` bench (open row ``sar_adc:spec:noise_sigma``).
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the capacitor array was built. One reviewer who had not seen the plan before read the requirements and the revised plan and showed four faults (RV-1 to RV-4). RV-5 was found while RV-1 was checked in ngspice with the kit's combined models. All five are fixed in the plan and recorded in the section "Revision after the first block" of the design review of the converter plan. None of the comparator is built yet, so every cover below is planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - An ``nfet_g5v0d10v5`` trim unit with its gate on the top plate at 1.65 V and its source and drain driven from 0 to 3.3 V is inverted only while they are below about 0.9 V. A 2.8 fF unit with about 0.5 fF of overlap then delivers about 3.7 fC (2.3 fF x 0.9 V + 0.5 fF x 3.3 V), as a 1.13 fF capacitor would, so the range is about 1.6 LSB at tt and 1.3 LSB at ss_hot, and the step moves with Vt.
+     - breaks ``trim_range`` at every corner and most of the margin of ``offset_residual``
+     - The trim unit is a ``pfet_g5v0d10v5`` with source, drain and n-well tied together as the driven terminal, which loses only the depletion gap. It is sized from the charge that it delivers in a transient at each corner. The spread of the step over corners and crossings must stay below two, the ratio that 4 bits leave between steps of 0.2 and 0.4 LSB.
+     - Planned: the ``trim`` bench at the corners, the crossings study (``awatile:study:crossings``), and a test of the trim step against the charge delivered in a transient.
+   * - RV-2
+     - The comparator benches loaded their inputs with 528 units of the kit's 9.2 fF MIM instead of the extracted 10.4 fF, so every trim figure is 13% optimistic and 3.0 LSB on the bench is 2.65 LSB in the converter. The plan also misquoted the paper's parasitic ratio as 6% where it is 24%.
+     - false pass of ``trim_range``
+     - Bench capacitors of 528 extracted units of the corner plus the 250 fF bound of ``top_parasitic``. The paper's ratio is corrected in the plan. A bound on the ratio of parasitic to array was proposed in place of 250 fF and not taken, because it is looser than the bound in force. The layout must meet 250 fF or record three attempts.
+     - Planned: the ``offset``, ``trim`` and ``noise`` benches with that load, and a test that holds their bench capacitors at 528 times the extracted unit that the ``array_weights`` bench prints for the corner (``unit_ff``), plus 250 fF.
+   * - RV-3
+     - With the reset term (a third of the input pair's variance) on both sides of ``noise_ratio``, a ``trnoise`` density wrong by a factor of two in variance gives a ratio of 1.32 or 0.79, both inside 0.7 to 1.4.
+     - ``noise_ratio`` misses the likeliest setup error
+     - ``sigma_lsb`` includes the reset charge. ``noise_ratio`` is taken from a second transient without it, against a hand estimate without it that now includes latch 1. This replaces the part of the SR-4 fix that added the term to the hand estimate.
+     - Planned: the ``noise`` bench with its second transient without the reset charge, and its load-halving test.
+   * - RV-4
+     - At tt a calibration pair ends near 0.70 us, before the skipped CLK pulse at 0.75 us. A fault that lets that pulse reach the hold sequence corrupts every reverse word at ss_hot, where the pair ends near 1.06 us, while the CI pair at tt passes.
+     - breaks calibration, unseen in CI
+     - The CI pair runs at ss_hot with a trim code other than zero. This is the rule of SR-1.
+     - Planned: the calibration pair of the ``convert`` bench at ss_hot with a trim code other than zero, as for SR-1.
+   * - RV-5
+     - With the trim moved when the bottom plates move to VCM, the top plate sits at VCM minus the held residue, anywhere from about 0.2 V to 3.1 V. In ngspice (tt, a 4 um2 unit, far terminal 0 to 3.3 V) an ``nfet_g5v0d10v5`` unit delivers 8 fC with its gate at 0.3 V and 27 fC at 3.0 V, so a full trim code of 3 LSB becomes an input-dependent error of several LSB that calibration cannot remove. A ``pfet_g5v0d10v5`` unit delivers 30 fC from 0.3 to 2.3 V and 35 fC at 3.0 V, still 15% more at the top, and its charge moves by 2% from ss at 85 C to ff at -40 C, against 14% for the NMOS unit.
+     - breaks ``dnl_*`` and ``sndr``
+     - The trim moves 1 ns after the top plates open, while the bottom plates still follow the input and the top plate sits at VCM. The unit is the ``pfet_g5v0d10v5`` of RV-1.
+     - Planned: the ``trim`` bench with the trim moved 1 ns after the top plates open and a held residue of each sign and of full scale, and the ``convert`` bench.
 
 Found while building
 --------------------
