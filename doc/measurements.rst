@@ -30,9 +30,18 @@ The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two c
    * - one run of the array weight bench on one core
      - 0.31 s to 0.43 s
      - the same
-   * - ``.ci/run`` on a clean clone, with an empty ``HOME``
+   * - ``.ci/run`` on a clean clone, with an empty ``HOME``, before the Makefile made the environment
      - 38.7 s
      - 44.8 s
+   * - ``make`` on a clean clone with an empty ``HOME`` and no ``.venv``, making the environment (commit 741bdfe)
+     - 11.2 s
+     - 10.8 s
+   * - ``make test`` after it on the same clone (101 tests and both sign-off runs)
+     - 47.0 s
+     - 57.1 s
+   * - ``.ci/run`` on a clean clone with an empty ``HOME``, making the environment through ``make test`` (commit 8a505fd)
+     - 37.3 s
+     - 43.3 s
 
 Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only.
 
