@@ -136,50 +136,28 @@ def test_error_just_past_limit(tmp_path, netlist, parasitic_ff, inside):
 
 # failures
 
-def test_fails_without_netlist_variable(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "exact.spice", SIGNOFF_NETLIST=None), "SIGNOFF_NETLIST")
-
-
 def test_fails_without_header_file(tmp_path):
     result = run_bench(tmp_path, "pair.toml", "exact.spice", header=tmp_path / "absent.spice")
     assert_fails(result, "SIGNOFF_HEADER")
 
 
-def test_fails_without_run_folder_variable(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "exact.spice", SIGNOFF_DIR=None), "SIGNOFF_DIR")
-
-
-def test_fails_on_netlist_without_cell(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "other_cell.spice"), "no .subckt cdac_case")
-
-
-def test_fails_on_table_net_missing_from_ports(tmp_path):
-    assert_fails(run_bench(tmp_path, "missing_port.toml", "parasitic.spice"), "no port BOT2")
-
-
-def test_fails_on_port_outside_table(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "extra_port.spice"), "SUB")
-
-
-def test_fails_on_garbled_table(tmp_path):
-    assert_fails(run_bench(tmp_path, "garbled.toml", "exact.spice"), "cannot be read")
-
-
-def test_fails_on_missing_table(tmp_path):
-    assert_fails(run_bench(tmp_path, "absent.toml", "exact.spice"), "does not exist")
-
-
-def test_fails_when_ngspice_stops_on_netlist(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "garbled_nodes.spice"), "ngspice exited with")
-
-
-def test_fails_when_ngspice_runs_on_with_garbled_value(tmp_path):
+@pytest.mark.parametrize("table, netlist, environment, words", [
+    ("pair.toml", "exact.spice", {"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST"),
+    ("pair.toml", "exact.spice", {"SIGNOFF_DIR": None}, "SIGNOFF_DIR"),
+    ("pair.toml", "other_cell.spice", {}, "no .subckt cdac_case"),
+    ("missing_port.toml", "parasitic.spice", {}, "no port BOT2"),
+    ("pair.toml", "extra_port.spice", {}, "SUB"),
+    ("garbled.toml", "exact.spice", {}, "cannot be read"),
+    ("absent.toml", "exact.spice", {}, "does not exist"),
+    ("pair.toml", "garbled_nodes.spice", {}, "ngspice exited with"),
     # ngspice warns about the value, exits 0 and simulates a wrong capacitance
-    assert_fails(run_bench(tmp_path, "pair.toml", "garbled_value.spice"), "ngspice reported errors")
-
-
-def test_fails_on_net_without_capacitance_to_top(tmp_path):
-    assert_fails(run_bench(tmp_path, "pair.toml", "zero_net.spice"), "not a positive finite number")
+    ("pair.toml", "garbled_value.spice", {}, "ngspice reported errors"),
+    ("pair.toml", "zero_net.spice", {}, "not a positive finite number"),
+], ids=["no_netlist_variable", "no_run_folder_variable", "no_cell", "table_net_not_a_port",
+        "port_outside_table", "garbled_table", "missing_table", "ngspice_stops", "garbled_value",
+        "no_capacitance_to_top"])
+def test_fails_on_bad_input(tmp_path, table, netlist, environment, words):
+    assert_fails(run_bench(tmp_path, table, netlist, **environment), words)
 
 
 def test_fails_without_ngspice(tmp_path):
