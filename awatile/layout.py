@@ -27,6 +27,7 @@ LAYERS = {
     "m5": (72, 20),
     "capm": (89, 44),
     "boundary": (235, 4),
+    "marker": (246, 0),
 }
 
 LABEL_DATATYPE = 5

@@ -1,0 +1,5 @@
+[[cell]]
+name = "no_marker"
+diff = [[0, 0, 2, 1]]
+poly = [[0.8, -0.3, 1.2, 1.3]]
+tap = [[-1.1, -1.1, 3.1, -0.8], [-1.1, 1.8, 3.1, 2.1], [-1.1, -0.8, -0.8, 1.8], [2.8, -0.8, 3.1, 1.8]]

@@ -1,0 +1,11 @@
+# two cells and no instance, so two top cells
+[[cell]]
+name = "first"
+diff = [[0, 0, 2, 1]]
+poly = [[0.8, -0.3, 1.2, 1.3]]
+tap = [[-1.1, -1.1, 3.1, -0.8], [-1.1, 1.8, 3.1, 2.1], [-1.1, -0.8, -0.8, 1.8], [2.8, -0.8, 3.1, 1.8]]
+marker = [[0.4, 0.5, "rings 1"]]
+
+[[cell]]
+name = "second"
+diff = [[0, 0, 2, 1]]
