@@ -21,8 +21,8 @@ M1_WIDTH = 0.23
 IMPLANT_ENCLOSURE = 0.125
 WELL_ENCLOSURE = 0.33
 
-# contacts stay this far from the inside corners, so that no contact sits in a corner square where
-# li, metal 1 and tap would enclose it on two adjacent sides only
+# contacts stay this far from the inside corners, so that the end contacts of two sides that meet at a
+# corner stay more than the contact spacing apart in both directions
 CORNER_MARGIN = 0.2
 
 # gap from the cleared region to the tap. A p-tap keeps 0.76 um from a 5 V p-diffusion or n-tap
