@@ -4,7 +4,8 @@ PYTHON = $(VENV)/bin/python
 ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-GDS = build/gds/cdac_test.gds build/gds/cdac_array.gds
+PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded
+GDS = $(PRIMITIVES:%=build/gds/%.gds) build/gds/cdac_array.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
 LIBRARY = $(wildcard awatile/*.py)
 
@@ -33,8 +34,10 @@ build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
 
-build/gds/cdac_test.gds: primitives/cdac_test.py primitives/cdac_test.toml $(LIBRARY) $(ENVIRONMENT)
-	$(PYTHON) primitives/cdac_test.py $@
+build/gds/%.gds: primitives/%.py $(LIBRARY) $(ENVIRONMENT)
+	$(PYTHON) primitives/$*.py $@
+
+build/gds/cdac_test.gds: primitives/cdac_test.toml
 
 build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from awatile.layout import DBU, LAYERS
 
-IMPLANTS = {"psdm": (94, 20), "nsdm": (93, 44)}
+IMPLANTS = {name: LAYERS[name] for name in ("psdm", "nsdm")}
 
 # every edge on the 5 nm manufacturing grid
 GRID = 5

@@ -1,0 +1,278 @@
+"""Interdigitated and common-centroid transistor groups: differential pairs and current mirrors."""
+
+from dataclasses import dataclass, field
+
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.5
+DUMMY = None
+
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.62
+TRACK_CLEARANCE = 0.45
+SPINE_WIDTH = 0.4
+SPINE_PITCH = 0.8
+SPINE_LENGTH = 0.8
+STUB_WIDTH = 0.23
+ROW_GAP = 0.3
+WELL_ENCLOSURE = 0.34
+
+
+class PairError(ValueError):
+    pass
+
+
+def check_counts(counts):
+    if not counts:
+        raise PairError("a group needs at least one device")
+    for name, count in counts.items():
+        if not isinstance(name, str) or len(name) != 1 or not name.isalpha():
+            raise PairError(f"device names are single letters, not {name!r}")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise PairError(f"device {name} needs a whole number of units of at least 1, not {count!r}")
+
+
+def interdigitated(counts):
+    """One row, every device spread as evenly as its share allows."""
+    check_counts(counts)
+    order = list(counts)
+    total = sum(counts.values())
+    placed = {name: 0 for name in order}
+    row = []
+    for index in range(total):
+        name = max(order, key=lambda n: (counts[n] * (index + 1) / total - placed[n], counts[n], -order.index(n)))
+        placed[name] += 1
+        row.append(name)
+    return ["".join(row)]
+
+
+def common_centroid(counts, rows=1):
+    """Units placed so that every device has its centroid at the centre of the group.
+
+    One row is a palindrome, so at most one device may have an odd count and it takes the middle.
+    Two rows are point-symmetric, the lower row being the upper one reversed, so every count must be even.
+    """
+    check_counts(counts)
+    if rows == 1:
+        odd = [name for name, count in counts.items() if count % 2]
+        if len(odd) > 1:
+            raise PairError(f"devices {', '.join(odd)} have odd counts, so one row cannot be common-centroid")
+        half = {name: count // 2 for name, count in counts.items() if count // 2}
+        left = interdigitated(half)[0] if half else ""
+        return [left + "".join(odd) + left[::-1]]
+    if rows == 2:
+        odd = [name for name, count in counts.items() if count % 2]
+        if odd:
+            raise PairError(f"devices {', '.join(odd)} have odd counts, so two rows cannot be common-centroid")
+        upper = interdigitated({name: count // 2 for name, count in counts.items()})[0]
+        return [upper, upper[::-1]]
+    raise PairError(f"a common-centroid group has one or two rows, not {rows!r}")
+
+
+def centroid(pattern, name):
+    """Centroid of one device in a pattern, in unit pitches from the centre of the group."""
+    points = [
+        (column - (len(row) - 1) / 2, (len(pattern) - 1) / 2 - line)
+        for line, row in enumerate(pattern)
+        for column, owner in enumerate(row)
+        if owner == name
+    ]
+    if not points:
+        raise PairError(f"device {name} is not in the pattern")
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def with_dummies(pattern, count=1):
+    """Each row with dummy units at both ends."""
+    return [[DUMMY] * count + list(row) + [DUMMY] * count for row in pattern]
+
+
+@dataclass
+class UnitGeometry:
+    diffusion: tuple
+    strips: list
+    pads: list
+    extent: tuple
+
+
+def unit_geometry(builder, cell):
+    diffusion = bounding(builder.shapes_of(cell, "diff"))
+    strips, pads = [], []
+    for box in builder.shapes_of(cell, "m1"):
+        if box[1] < diffusion[3] and box[3] > diffusion[1]:
+            strips.append(box)
+        elif box[1] >= diffusion[3]:
+            pads.append(box)
+    if len(strips) < 2 or not pads:
+        raise PairError("the device cell does not have the contacts that the group expects")
+    strips.sort(key=lambda box: box[0])
+    pads.sort(key=lambda box: box[0])
+    extent = cell.dbbox()
+    return UnitGeometry(diffusion, strips, pads, (extent.left, extent.bottom, extent.right, extent.top))
+
+
+def bounding(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+@dataclass
+class Group:
+    kind: str
+    extent: tuple
+    devices: tuple
+    spines: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
+
+
+def check_size(w, l, fingers):
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
+        raise PairError(f"a unit has an even number of fingers, at least 2, not {fingers!r}")
+    if w < MIN_WIDTH:
+        raise PairError(f"finger width {w} um is below the kit's minimum of {MIN_WIDTH} um")
+    if l < MIN_LENGTH:
+        raise PairError(f"gate length {l} um is below the kit's minimum of {MIN_LENGTH} um")
+
+
+def build_group(builder, kind, pattern, nets, body, w, l, fingers=2, origin=(0.0, 0.0)):
+    """Place a pattern of units and wire every terminal to an m3 spine on the left of the group.
+
+    nets maps each device name to its "gate", "drain" and "source" nets. Dummies, written as None in
+    the pattern, have every terminal on the body net.
+    """
+    if kind not in DEVICES:
+        raise PairError(f"kind is nfet or pfet, not {kind!r}")
+    check_size(w, l, fingers)
+    names = sorted({owner for row in pattern for owner in row if owner is not DUMMY})
+    missing = [name for name in names if name not in nets]
+    if missing:
+        raise PairError(f"no nets given for device {', '.join(missing)}")
+    terminals = {name: nets[name] for name in names}
+    terminals[DUMMY] = {"gate": body, "drain": body, "source": body}
+    for name, given in terminals.items():
+        if set(given) != {"gate", "drain", "source"}:
+            raise PairError(f"device {name} needs exactly gate, drain and source nets")
+
+    device = DEVICES[kind]
+    cell = builder.device(device, {"w": w, "l": l, "nf": fingers, "guard": 0, "botc": 0})
+    unit = unit_geometry(builder, cell)
+    pitch = snap(unit.extent[2] - unit.extent[0])
+    columns = max(len(row) for row in pattern)
+    if any(len(row) != columns for row in pattern):
+        raise PairError("every row of a pattern has the same length")
+
+    # net order on the spines: gates, drains, sources, body
+    order = []
+    for role in ("gate", "drain", "source"):
+        for name in names + [DUMMY]:
+            net = terminals[name][role]
+            if net not in order:
+                order.append(net)
+    spine_x = {net: origin[0] + SPINE_PITCH / 2 + index * SPINE_PITCH for index, net in enumerate(order)}
+    first_column = origin[0] + len(order) * SPINE_PITCH + TRACK_CLEARANCE - unit.extent[0]
+
+    group = Group(kind, None, tuple(names))
+    pad_top = max(box[3] for box in unit.pads)
+    tracks = []
+    y = origin[1]
+    for line, row in enumerate(reversed(pattern)):
+        below = []
+        for role in ("drain", "source"):
+            for owner in row:
+                net = terminals[owner][role]
+                if net not in below:
+                    below.append(net)
+        above = []
+        for owner in row:
+            net = terminals[owner]["gate"]
+            if net not in above:
+                above.append(net)
+
+        # tracks under the row, then the row, then the gate tracks over it
+        below_y = {net: y + TRACK_PITCH / 2 + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
+        row_y = y + len(below) * TRACK_PITCH + TRACK_CLEARANCE - unit.diffusion[1]
+        first_gate = row_y + pad_top + TRACK_CLEARANCE + TRACK_WIDTH / 2
+        above_y = {net: first_gate + index * TRACK_PITCH for index, net in enumerate(above)}
+        row_left = first_column + unit.extent[0]
+        row_right = first_column + (columns - 1) * pitch + unit.extent[2]
+
+        for column, owner in enumerate(row):
+            x = first_column + column * pitch
+            builder.place(cell, x, row_y)
+            if owner is not DUMMY:
+                centre = (x + (unit.diffusion[0] + unit.diffusion[2]) / 2, row_y + (unit.diffusion[1] + unit.diffusion[3]) / 2)
+                group.units.setdefault(owner, []).append(centre)
+            given = terminals[owner]
+
+            # gate bar over every pad, a stub up to the gate track
+            pads = [(x + b[0], row_y + b[1], x + b[2], row_y + b[3]) for b in unit.pads]
+            builder.box("m1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+            stub_x = snap((pads[0][0] + pads[-1][2]) / 2)
+            track = above_y[given["gate"]]
+            builder.box("m1", stub_x - STUB_WIDTH / 2, pads[0][1], stub_x + STUB_WIDTH / 2, track)
+            builder.via("via1", stub_x, track)
+
+            # sources on even strips, drains on odd ones, each strip down to its track
+            for index, strip in enumerate(unit.strips):
+                role = "source" if index % 2 == 0 else "drain"
+                track = below_y[given[role]]
+                strip_x = snap(x + (strip[0] + strip[2]) / 2)
+                builder.box("m1", x + strip[0], track, x + strip[2], row_y + strip[3])
+                builder.via("via1", strip_x, track)
+
+        for net, track in list(below_y.items()) + list(above_y.items()):
+            tracks.append((net, track, row_right))
+        y = max(above_y.values()) + TRACK_PITCH / 2 + ROW_GAP
+
+        # one implant over the row, so the gaps between units leave no slivers
+        implant = IMPLANT[kind]
+        builder.box(implant, row_left + 0.06, row_y + unit.extent[1] + 0.06, row_right - 0.06, row_y + unit.extent[3] - 0.06)
+
+    # tracks on m2 from the spine to the end of their row, spines on m3
+    for net, track, right in tracks:
+        builder.box("m2", spine_x[net] - TRACK_WIDTH / 2, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2)
+        builder.via("via2", spine_x[net], track)
+    for net in order:
+        ys = [track for each, track, _ in tracks if each == net]
+        low, high = min(ys) - TRACK_WIDTH / 2, max(ys) + TRACK_WIDTH / 2
+        high = max(high, low + SPINE_LENGTH)
+        group.spines[net] = (spine_x[net], low, high)
+        builder.box("m3", spine_x[net] - SPINE_WIDTH / 2, low, spine_x[net] + SPINE_WIDTH / 2, high)
+
+    right = first_column + (columns - 1) * pitch + unit.extent[2]
+    group.extent = (origin[0], origin[1], right, y - ROW_GAP)
+    if kind == "pfet":
+        builder.box("nwell", origin[0] - WELL_ENCLOSURE, origin[1] - WELL_ENCLOSURE, right + WELL_ENCLOSURE, y - ROW_GAP + WELL_ENCLOSURE)
+    return group
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def tie(builder, group, net, ring):
+    """Run the spine of a net down to the bottom side of a ring and drop a via stack onto its metal 1."""
+    x, low, _ = group.spines[net]
+    crossed = [box for box in ring.metal if box[0] <= x - SPINE_WIDTH / 2 and box[2] >= x + SPINE_WIDTH / 2 and box[3] <= group.extent[1]]
+    if not crossed:
+        raise PairError(f"the spine of {net} crosses no side of the ring below the group")
+    side = max(crossed, key=lambda box: box[3])
+    middle = snap((side[1] + side[3]) / 2)
+    builder.box("m3", x - SPINE_WIDTH / 2, middle - 0.2, x + SPINE_WIDTH / 2, low)
+    builder.via_stack("m1", "m3", x, middle)
+
+
+def pins(builder, group, skip=()):
+    """A pin on the top end of every spine."""
+    for net, (x, _, high) in group.spines.items():
+        if net not in skip:
+            builder.pin("m3", net, x - SPINE_WIDTH / 2, high - SPINE_LENGTH, x + SPINE_WIDTH / 2, high)
+
+
+def cover(builder, box, margin=0.2):
+    """One thick-oxide marker over the whole cell, so that no hvi edge falls between devices."""
+    builder.box("hvi", box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)

@@ -1,0 +1,67 @@
+Transistor pairs and mirrors
+============================
+
+``awatile.pairs`` draws matched groups of ``sky130_fd_pr__nfet_g5v0d10v5`` or ``sky130_fd_pr__pfet_g5v0d10v5`` devices: differential pairs, current mirrors and any other set of devices that must match. A group is built from identical units. Each unit is one kit device with an even number of fingers, drawn by Magic's generator through ``awatile.magic`` with its guard ring and its lower gate contacts left out, so its diffusion is source, drain, source from left to right and its gates are contacted on top. ``klayout.db`` places the units in rows following a pattern and wires them.
+
+Patterns
+--------
+
+A pattern is a list of rows, each a string with one letter for each unit. The letters are the device names of the group, and ``with_dummies`` adds a dummy unit at both ends of every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - function
+     - rows
+     - rule
+   * - ``interdigitated(counts)``
+     - 1
+     - every device spread along the row as evenly as its share allows (``ABABABAB`` for four units each, ``BBABB`` for 1:4)
+   * - ``common_centroid(counts, 1)``
+     - 1
+     - a palindrome, so every device has its centroid at the middle of the row. At most one device may have an odd count, and its odd unit takes the middle.
+   * - ``common_centroid(counts, 2)``
+     - 2
+     - the lower row is the upper row reversed, so the pattern is point-symmetric about its centre. Every count must be even.
+
+A request that no pattern of its kind can meet raises ``PairError`` with the reason. Examples are two devices of one unit each in a common-centroid row, an odd count in two rows, or a count that is not a whole number of at least one. ``centroid(pattern, name)`` gives the centroid of a device in unit pitches from the centre of the group, and the tests hold it at zero for every common-centroid pattern.
+
+Layout
+------
+
+``build_group(builder, kind, pattern, nets, body, w, l, fingers)`` places the pattern and wires every unit. ``nets`` gives the gate, drain and source net of each device. Dummies have gate, drain and source on the body net, so LVS drops them as shorted devices and the schematic does not list them.
+
+- The units of a row abut at the pitch of the kit cell (3.24 um for any width), which leaves 0.37 um between their diffusions. One source-drain implant covers the row, so that no implant gap is left between the units.
+- The finger gates of a unit are joined by a metal 1 bar over their contacts. A metal 1 stub rises from the bar to a metal 2 gate track above the row.
+- The source and drain strips of each unit run down in metal 1 to the metal 2 tracks of their nets below the row. Every net of a row has its own track.
+- Every track runs left to a metal 3 spine of its net. The spines stand side by side at the left of the group, one for each net, and join the tracks of all rows.
+- A group of PMOS units lies in one n-well that encloses it by 0.34 um.
+
+A width below 0.42 um, a length below 0.5 um or an odd finger count raises ``PairError`` before Magic runs. ``tie(builder, group, net, ring)`` runs the spine of the body net down to a guard ring and drops a via stack onto the ring's metal 1, ``pins`` puts a pin on the upper end of every spine, and ``cover`` draws one thick-oxide marker over the cell.
+
+Test cells
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - pattern
+     - rings
+   * - ``nmos_pair_interdigitated``
+     - two NMOS of 8 fingers of 2/1 um
+     - ``ABABABAB`` with dummies
+     - p-tap (VSS)
+   * - ``pmos_pair_centroid``
+     - two PMOS of 8 fingers of 5/1 um
+     - ``ABAB`` over ``BABA`` with dummies
+     - n-tap in the n-well (VDD), p-tap (VSS)
+   * - ``pmos_mirror``
+     - PMOS 1:4, 2 and 8 fingers of 2/2 um
+     - ``BBABB`` with dummies
+     - n-tap in the n-well (VDD), p-tap (VSS)
+   * - ``nmos_pair_guarded``
+     - two NMOS of 8 fingers of 3/1 um
+     - ``ABABBABA`` with dummies
+     - p-tap (VSS), n-well ring (VDD), both required by the marker

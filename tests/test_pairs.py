@@ -1,0 +1,120 @@
+import pytest
+
+from awatile import pairs
+from awatile.layout import CellBuilder
+
+PAIR = {"A": 4, "B": 4}
+MIRROR = {"A": 1, "B": 4}
+
+
+def counts(pattern):
+    found = {}
+    for row in pattern:
+        for owner in row:
+            found[owner] = found.get(owner, 0) + 1
+    return found
+
+
+def test_interdigitated_pair_alternates():
+    assert pairs.interdigitated(PAIR) == ["ABABABAB"]
+
+
+def test_interdigitated_keeps_every_count():
+    for request in (PAIR, MIRROR, {"A": 3, "B": 5, "C": 2}):
+        assert counts(pairs.interdigitated(request)) == request
+
+
+def test_interdigitated_spreads_the_larger_device():
+    assert pairs.interdigitated(MIRROR) == ["BBABB"]
+
+
+@pytest.mark.parametrize("request_, rows", [
+    (PAIR, 1), (PAIR, 2), (MIRROR, 1), ({"A": 2, "B": 8}, 2), ({"A": 3, "B": 2}, 1), ({"A": 6, "B": 6}, 2),
+])
+def test_common_centroid_centres_every_device(request_, rows):
+    pattern = pairs.common_centroid(request_, rows)
+    assert len(pattern) == rows
+    assert counts(pattern) == request_
+    for name in request_:
+        x, y = pairs.centroid(pattern, name)
+        assert x == pytest.approx(0.0, abs=1e-12) and y == pytest.approx(0.0, abs=1e-12)
+
+
+def test_one_row_is_a_palindrome():
+    row, = pairs.common_centroid(PAIR, 1)
+    assert row == row[::-1]
+
+
+def test_two_rows_are_point_symmetric():
+    upper, lower = pairs.common_centroid(PAIR, 2)
+    assert lower == upper[::-1]
+    assert upper != lower
+
+
+def test_centroid_is_off_centre_for_a_plain_interdigitated_pair():
+    pattern = pairs.interdigitated(PAIR)
+    assert pairs.centroid(pattern, "A")[0] == pytest.approx(-0.5)
+    assert pairs.centroid(pattern, "B")[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("request_, rows, words", [
+    ({"A": 1, "B": 1}, 1, "cannot be common-centroid"),
+    ({"A": 3, "B": 5}, 1, "cannot be common-centroid"),
+    ({"A": 3, "B": 3}, 2, "cannot be common-centroid"),
+    ({"A": 2, "B": 1}, 2, "cannot be common-centroid"),
+    (PAIR, 3, "one or two rows"),
+    ({"A": 0, "B": 2}, 1, "at least 1"),
+    ({"A": 2.0, "B": 2}, 1, "whole number"),
+    ({"AB": 2}, 1, "single letters"),
+    ({}, 1, "at least one device"),
+])
+def test_impossible_pattern_is_refused(request_, rows, words):
+    with pytest.raises(pairs.PairError, match=words):
+        pairs.common_centroid(request_, rows)
+
+
+def test_dummies_sit_at_both_ends():
+    pattern = pairs.with_dummies(pairs.common_centroid(PAIR, 2))
+    for row in pattern:
+        assert row[0] is pairs.DUMMY and row[-1] is pairs.DUMMY
+        assert pairs.DUMMY not in row[1:-1]
+
+
+@pytest.mark.parametrize("w, l, fingers, words", [
+    (0.41, 1.0, 2, "below the kit's minimum of 0.42"),
+    (2.0, 0.49, 2, "below the kit's minimum of 0.5"),
+    (2.0, 1.0, 3, "even number of fingers"),
+    (2.0, 1.0, 0, "even number of fingers"),
+])
+def test_impossible_size_is_refused_before_magic_runs(tmp_path, w, l, fingers, words):
+    builder = CellBuilder("refused", cache=tmp_path)
+    nets = {"A": {"gate": "G", "drain": "D", "source": "S"}}
+    with pytest.raises(pairs.PairError, match=words):
+        pairs.build_group(builder, "nfet", ["AA"], nets, "VSS", w=w, l=l, fingers=fingers)
+    assert not any(tmp_path.rglob("*.gds"))
+
+
+def test_unknown_kind_and_missing_nets_are_refused(tmp_path):
+    builder = CellBuilder("refused", cache=tmp_path)
+    nets = {"A": {"gate": "G", "drain": "D", "source": "S"}}
+    with pytest.raises(pairs.PairError, match="nfet or pfet"):
+        pairs.build_group(builder, "nmos", ["AA"], nets, "VSS", w=1.0, l=1.0)
+    with pytest.raises(pairs.PairError, match="no nets given for device B"):
+        pairs.build_group(builder, "nfet", ["AB"], nets, "VSS", w=1.0, l=1.0)
+    with pytest.raises(pairs.PairError, match="gate, drain and source"):
+        pairs.build_group(builder, "nfet", ["AA"], {"A": {"gate": "G", "drain": "D"}}, "VSS", w=1.0, l=1.0)
+
+
+@pytest.mark.kit
+def test_drawn_common_centroid_pair_shares_its_centroid(tmp_path):
+    builder = CellBuilder("centroid", cache=tmp_path)
+    nets = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
+    pattern = pairs.with_dummies(pairs.common_centroid(PAIR, 2))
+    group = pairs.build_group(builder, "pfet", pattern, nets, "VDD", w=1.0, l=1.0)
+    middles = []
+    for name in ("A", "B"):
+        points = group.units[name]
+        assert len(points) == 4
+        middles.append((sum(x for x, _ in points) / 4, sum(y for _, y in points) / 4))
+    assert middles[0] == pytest.approx(middles[1], abs=1e-6)
+    assert set(group.spines) == {"GA", "GB", "DA", "DB", "S", "VDD"}
