@@ -4,7 +4,7 @@ PYTHON = $(VENV)/bin/python
 ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-GDS = build/gds/cdac_test.gds build/gds/cdac_array.gds
+GDS = build/gds/cdac_test.gds build/gds/cdac_array.gds build/gds/shielded_route.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
 LIBRARY = $(wildcard awatile/*.py)
 
@@ -38,6 +38,9 @@ build/gds/cdac_test.gds: primitives/cdac_test.py primitives/cdac_test.toml $(LIB
 
 build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@
+
+build/gds/shielded_route.gds: primitives/shielded_route.py $(LIBRARY) $(ENVIRONMENT)
+	$(PYTHON) primitives/shielded_route.py $@
 
 test: unit signoff
 

@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
+from awatile import routes
 from awatile.layout import CellBuilder
 from awatile.tables import TableError, check_table, read_table
 
@@ -11,12 +12,16 @@ SPARE = None
 
 CAPM_CLEARANCE = 1.34
 LARGE_M3_SPACING = 0.4
-SHIELD_MARGIN = 0.1
-TRACK_OFFSET = 1.0
-TRACK_PITCH = 0.40
+TRACK_PITCH = 0.37
 TRACK_WIDTH = 0.14
 PAD = 0.32
 TRUNK_PITCH = 0.46
+M2_SPACING = routes.METALS["m2"]["spacing"] / 1000
+M4_SPACING = routes.METALS["m4"]["spacing"] / 1000
+
+# tracks in a column gap keep their via pads one spacing from the side wires; trunks are as wide as their pads
+TRACKS = routes.shield("m2", "m3", width=TRACK_WIDTH, pitch=TRACK_PITCH, gap=(PAD - TRACK_WIDTH) / 2 + M2_SPACING)
+TRUNKS = routes.shield("m1", "m3", width=PAD, pitch=TRUNK_PITCH)
 TOP_STRAP = 0.6
 JOIN = 0.3
 TIE = 0.6
@@ -198,8 +203,7 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     left_clear = max(LARGE_M3_SPACING, CAPM_CLEARANCE - (geometry.capm[0] - geometry.m3[0]))
     right_clear = max(LARGE_M3_SPACING, CAPM_CLEARANCE - (geometry.m3[2] - geometry.capm[2]))
     row_gap = max(LARGE_M3_SPACING, CAPM_CLEARANCE - min(geometry.capm[1] - geometry.m3[1], geometry.m3[3] - geometry.capm[3]))
-    bundle = (len(nets) - 1) * TRACK_PITCH + PAD
-    shield_width = snap(TRACK_OFFSET + bundle + SHIELD_MARGIN)
+    shield_width = snap(TRACKS.span(len(nets)) + 2 * TRACKS.plane_margin)
     pitch_x = snap(left_clear + plate_width + right_clear + shield_width)
     pitch_y = snap(plate_height + row_gap)
     slots_x, slots_y = placement.columns + 2, placement.rows + 2
@@ -225,16 +229,15 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     for column, row in owner:
         builder.place(cell, *plate_origin(column, row))
 
-    # shield strips over every column gap, joined by a plane over the trunks
+    # shield strips over the column gaps of the dummy ring; the routes draw the others
     array_bottom = at(0, 0, 0, geometry.m3[1])[1] - row_gap / 2
     array_top = at(0, slots_y - 1, 0, geometry.m3[3])[1]
     trunk_y = {net: array_bottom - CAPM_CLEARANCE - 0.5 - index * TRUNK_PITCH for index, net in enumerate(nets)}
     plane_top = array_bottom - CAPM_CLEARANCE + row_gap / 2
     plane_bottom = min(trunk_y.values()) - PAD / 2 - 0.5
-    for column in range(slots_x):
+    for column in (0, slots_x - 1):
         x1, x2 = shield_span(column)
         builder.box("m3", x1, plane_bottom, x2, array_top)
-    builder.box("m3", 0, plane_bottom, shield_span(slots_x - 1)[1], plane_top)
 
     # dummy units: both plates on the shield
     for (column, row), net in owner.items():
@@ -246,14 +249,28 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
             right, _ = at(column, row, geometry.bottom_m4[2], 0)
             builder.box("m4", left, y - TIE / 2, right, y + TIE / 2)
 
-    # bottom plates: vias beside the MIM, an m1 stub to an m2 track under the shield strip
+    # bottom plates: vias beside the MIM, an m1 stub to an m2 track of a shielded route up the column gap
     via_x = snap((geometry.capm[2] + geometry.bottom_via3_left) / 2)
     tracks = {}
+    crossings = []
     for column in range(1, slots_x - 1):
         present = [net for net in nets if any(owner[(column, row)] == net for row in range(slots_y))]
+        if not present:
+            continue
         x1, x2 = shield_span(column)
-        for index, net in enumerate(present):
-            tracks[(column, net)] = snap(x1 + TRACK_OFFSET + PAD / 2 + index * TRACK_PITCH)
+        half = TRACKS.span(len(present)) / 2
+        centre = snap(x1 + TRACKS.plane_margin + half)
+        highest = max(at(column, row, 0, 0)[1] for row in range(slots_y) if owner[(column, row)] is not SPARE)
+        top = highest + PAD / 2
+        route = routes.vertical(builder, centre, plane_top, top, present, ground_net, TRACKS,
+                                margins=(snap(centre - half - x1), snap(x2 - centre - half)))
+        builder.box("m3", x1, top, x2, array_top)
+        for net in present:
+            tx = route.tracks[net][0][0]
+            tracks[(column, net)] = tx
+            builder.box("m2", tx - TRACK_WIDTH / 2, trunk_y[net], tx + TRACK_WIDTH / 2, plane_top)
+            builder.via("via1", tx, trunk_y[net])
+            crossings.append(("m2", (tx - PAD / 2, trunk_y[net] - PAD / 2, tx + PAD / 2, plane_top)))
     for (column, row), net in owner.items():
         if net is SPARE:
             continue
@@ -262,17 +279,17 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
         builder.via_stack("m1", "m3", vx, vy)
         builder.box("m1", vx, vy - PAD / 2, tx, vy + PAD / 2)
         builder.via("via1", tx, vy)
-    for (column, net), tx in tracks.items():
-        highest = max(at(column, row, 0, 0)[1] for row in range(slots_y) if owner[(column, row)] == net)
-        builder.box("m2", tx - TRACK_WIDTH / 2, trunk_y[net], tx + TRACK_WIDTH / 2, highest)
-        builder.via("via1", tx, trunk_y[net])
 
-    # m1 trunks under a grounded plane, m2 pins at the left end
+    # trunks in a shielded route below the array, whose plane joins the strips; m2 pins at the left end
+    right_end = shield_span(slots_x - 1)[1]
+    centre = snap(sum(trunk_y.values()) / len(nets))
+    half = TRUNKS.span(len(nets)) / 2
+    routes.horizontal(builder, 0, right_end, centre, nets[::-1], ground_net, TRUNKS,
+                      margins=(snap(plane_top - centre - half), snap(centre - half - plane_bottom)), avoid=crossings)
     pin_left = -PIN_LENGTH - 1.0
     for net in nets:
-        reach = max(tx for (column, each), tx in tracks.items() if each == net) + PAD / 2
         y = trunk_y[net]
-        builder.box("m1", pin_left, y - PAD / 2, reach, y + PAD / 2)
+        builder.box("m1", pin_left, y - PAD / 2, 0, y + PAD / 2)
         builder.via("via1", pin_left + PIN_LENGTH / 2, y)
         builder.pin("m2", net, pin_left, y - PAD / 2, pin_left + PIN_LENGTH, y + PAD / 2)
     builder.pin("m3", ground_net, 0, plane_bottom, 2.0, plane_bottom + 1.0)
@@ -281,7 +298,10 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     # strap by each bottom-plate contact, so every unit sees the same top-plate metal around it. Columns are
     # joined below the first active row, and the track bundles are crossed nowhere else, because Magic counts
     # some coupling from a track to the top plate through the shield wherever the two cross.
+    # The vertical strap keeps one m4 spacing from the contact and so lies mostly over the gap beside the plate,
+    # because over the shield strip it made most of the top plate's capacitance to ground.
     strap_x = snap((geometry.capm[0] + geometry.capm[2]) / 2)
+    strap_offset = snap(geometry.bottom_m4[2] + M4_SPACING - geometry.m3[2] - right_clear)
     gaps = [at(0, row, 0, geometry.m3[1])[1] - row_gap / 2 for row in range(1, slots_y)]
     straps = {}
     for column in range(1, slots_x - 1):
@@ -295,9 +315,9 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
         straps[column] = (x, low == 1)
         builder.box("m4", x - TOP_STRAP / 2, gaps[low - 1] - JOIN / 2, x + TOP_STRAP / 2, gaps[high] + JOIN / 2)
         start, _ = shield_span(column)
-        builder.box("m4", start + SHIELD_MARGIN, gaps[low - 1], start + SHIELD_MARGIN + JOIN, gaps[high])
+        builder.box("m4", start + strap_offset, gaps[low - 1], start + strap_offset + JOIN, gaps[high])
         for row in range(low - 1, high + 1):
-            builder.box("m4", column * pitch_x, gaps[row] - JOIN / 2, start + SHIELD_MARGIN + JOIN, gaps[row] + JOIN / 2)
+            builder.box("m4", column * pitch_x, gaps[row] - JOIN / 2, start + strap_offset + JOIN, gaps[row] + JOIN / 2)
     joined = [x for x, reaches in straps.values() if reaches]
     if not joined:
         raise PlacementError("no column reaches the lowest active row")
