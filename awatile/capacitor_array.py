@@ -260,10 +260,12 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
         x1, x2 = shield_span(column)
         half = TRACKS.span(len(present)) / 2
         centre = snap(x1 + TRACKS.plane_margin + half)
-        highest = max(at(column, row, 0, 0)[1] for row in range(slots_y) if owner[(column, row)] is not SPARE)
-        top = highest + PAD / 2
+        highest = {net: max(at(column, row, 0, 0)[1] for row in range(slots_y) if owner[(column, row)] == net)
+                   for net in present}
+        top = max(highest.values()) + PAD / 2
+        lengths = {net: snap(y + PAD / 2 - plane_top) for net, y in highest.items()}
         route = routes.vertical(builder, centre, plane_top, top, present, ground_net, TRACKS,
-                                margins=(snap(centre - half - x1), snap(x2 - centre - half)))
+                                margins=(snap(centre - half - x1), snap(x2 - centre - half)), lengths=lengths)
         builder.box("m3", x1, top, x2, array_top)
         for net in present:
             tx = route.tracks[net][0][0]
@@ -284,8 +286,10 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     right_end = shield_span(slots_x - 1)[1]
     centre = snap(sum(trunk_y.values()) / len(nets))
     half = TRUNKS.span(len(nets)) / 2
+    reach = {net: snap(max(tx for (_, each), tx in tracks.items() if each == net) + PAD / 2) for net in nets}
     routes.horizontal(builder, 0, right_end, centre, nets[::-1], ground_net, TRUNKS,
-                      margins=(snap(plane_top - centre - half), snap(centre - half - plane_bottom)), avoid=crossings)
+                      margins=(snap(plane_top - centre - half), snap(centre - half - plane_bottom)),
+                      avoid=crossings, lengths=reach)
     pin_left = -PIN_LENGTH - 1.0
     for net in nets:
         y = trunk_y[net]

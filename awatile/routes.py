@@ -275,6 +275,18 @@ def band_extents(points, steps, low, high):
     return extents
 
 
+def shorten(points, steps, extents, offset, length):
+    """The extents of a wire that ends at a distance along its own centre line from the route's start."""
+    line = centre_line(points, steps, offset)
+    travelled = 0
+    for index, (start, end) in enumerate(extents):
+        piece = abs(line[index + 1][0] - line[index][0]) + abs(line[index + 1][1] - line[index][1])
+        if length <= travelled + piece:
+            return extents[:index] + [(start, dot(line[index], steps[index]) + length - travelled)]
+        travelled += piece
+    raise RouteError(f"a length of {um(length)} um is longer than the wire, {um(travelled)} um")
+
+
 def check_clearance(bands):
     """Refuse a route whose legs come too close to each other, which a tight U-turn would do."""
     for layer in {layer for layer, _, _ in bands}:
@@ -375,12 +387,13 @@ def collides(shapes, others):
     return False
 
 
-def route(builder, points, signals, ground, shield, margins=None, avoid=()):
+def route(builder, points, signals, ground, shield, margins=None, avoid=(), lengths=None):
     """Draw a shielded route along a Manhattan polyline of bundle centre points.
 
     Signals are listed from left to right as seen travelling from the first point. The plane reaches
     margins (left, right) beyond the side wires, the shield's plane_margin on both sides by default.
     No tie is placed closer than its layer's spacing to a box of avoid, given as (layer, (x1, y1, x2, y2)).
+    A signal named in lengths ends that far along its own centre line from the start; the shield runs on.
     """
     signals = tuple(signals)
     if not signals:
@@ -398,6 +411,13 @@ def route(builder, points, signals, ground, shield, margins=None, avoid=()):
     for value in (left, right):
         if nm(value) % GRID or nm(value) < least_margin(shield):
             raise RouteError(f"plane margin {value} um is off the grid or under {shield.least_margin} um")
+    reach = {}
+    for net, length in (lengths or {}).items():
+        if net not in signals:
+            raise RouteError(f"lengths names {net}, which is no signal of this route")
+        if nm(length) <= 0 or nm(length) % GRID:
+            raise RouteError(f"the length of {net} must be positive and on the {GRID / 1000} um grid, not {length}")
+        reach[net] = nm(length)
     blocked = []
     for layer, box in avoid:
         if layer not in METALS and layer not in CUTS:
@@ -415,11 +435,13 @@ def route(builder, points, signals, ground, shield, margins=None, avoid=()):
 
     drawn = []
     for layer, net, low, high in bands:
-        boxes = []
-        for index, extent in enumerate(band_extents(corners, steps, low, high)):
+        extents = band_extents(corners, steps, low, high)
+        for index, extent in enumerate(extents):
             if extent is None:
                 raise RouteError(f"segment {index + 1} is too short for a bundle {shield.span(len(signals))} um wide")
-            boxes.append(segment_box(corners[index], steps[index], extent, low, high))
+        if net in reach:
+            extents = shorten(corners, steps, extents, (low + high) // 2, reach[net])
+        boxes = [segment_box(corners[index], steps[index], extent, low, high) for index, extent in enumerate(extents)]
         drawn.append((layer, net, boxes))
     check_clearance(drawn)
     for layer, net, boxes in drawn:
@@ -462,13 +484,15 @@ def route(builder, points, signals, ground, shield, margins=None, avoid=()):
     return result
 
 
-def horizontal(builder, x1, x2, y, signals, ground, shield, margins=None, avoid=()):
-    """A straight run along y between x1 and x2, signals listed from bottom to top, margins (above, below)."""
+def horizontal(builder, x1, x2, y, signals, ground, shield, margins=None, avoid=(), lengths=None):
+    """A straight run along y from the smaller x to the larger, signals listed from bottom to top,
+    margins (above, below)."""
     start, end = sorted((x1, x2))
-    return route(builder, [(start, y), (end, y)], tuple(signals)[::-1], ground, shield, margins, avoid)
+    return route(builder, [(start, y), (end, y)], tuple(signals)[::-1], ground, shield, margins, avoid, lengths)
 
 
-def vertical(builder, x, y1, y2, signals, ground, shield, margins=None, avoid=()):
-    """A straight run along x between y1 and y2, signals listed from left to right, margins (left, right)."""
+def vertical(builder, x, y1, y2, signals, ground, shield, margins=None, avoid=(), lengths=None):
+    """A straight run along x from the smaller y to the larger, signals listed from left to right,
+    margins (left, right)."""
     start, end = sorted((y1, y2))
-    return route(builder, [(x, start), (x, end)], signals, ground, shield, margins, avoid)
+    return route(builder, [(x, start), (x, end)], signals, ground, shield, margins, avoid, lengths)

@@ -120,6 +120,20 @@ def test_ties_keep_clear_of_a_crossing_wire():
     assert len(route.ties) < len(clear.ties)
 
 
+def test_a_signal_can_end_before_the_shield():
+    shield = routes.shield("m2", "m3")
+    route = routes.route(CellBuilder("case"), [(0, 0), (10, 0), (10, 8)], ["A", "B"], "VSS", shield,
+                         lengths={"A": 4, "B": 12.14})
+    assert region(route, "m2", "A").bbox() == kdb.Box(0, 70, 4000, 210)
+    assert region(route, "m2", "B").bbox() == kdb.Box(0, -210, 10210, 1860)
+    assert region(route, "m2", "B").count() == 1
+    assert region(route, "m3").bbox().top == 8000
+    for lengths, words in (({"C": 4}, "no signal"), ({"A": 0}, "positive"), ({"A": 18.0}, "longer than"),
+                           ({"A": 4.002}, "grid")):
+        with pytest.raises(routes.RouteError, match=words):
+            routes.route(CellBuilder("case"), [(0, 0), (10, 0), (10, 8)], ["A", "B"], "VSS", shield, lengths=lengths)
+
+
 def test_margins_widen_one_side_of_the_plane():
     shield = routes.shield("m2", "m3")
     route = routes.vertical(CellBuilder("case"), 0, 0, 10, ["A"], "VSS", shield, margins=(0.1, 1.0))
