@@ -302,8 +302,8 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     # strap by each bottom-plate contact, so every unit sees the same top-plate metal around it. Columns are
     # joined below the first active row, and the track bundles are crossed nowhere else, because Magic counts
     # some coupling from a track to the top plate through the shield wherever the two cross.
-    # The vertical strap keeps one m4 spacing from the contact and so lies mostly over the gap beside the plate,
-    # because over the shield strip it made most of the top plate's capacitance to ground.
+    # The vertical strap keeps one m4 spacing from the contact, so it lies mostly over the gap beside the plate
+    # and not over the grounded strip, to keep the top plate's capacitance to ground down.
     strap_x = snap((geometry.capm[0] + geometry.capm[2]) / 2)
     strap_offset = snap(geometry.bottom_m4[2] + M4_SPACING - geometry.m3[2] - right_clear)
     gaps = [at(0, row, 0, geometry.m3[1])[1] - row_gap / 2 for row in range(1, slots_y)]

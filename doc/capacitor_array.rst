@@ -45,8 +45,11 @@ Every dummy unit has both plates on VSS. Magic's rules keep any metal 3 that is 
 
 - Rows of units are 1.14 um apart, with no metal 3 between them.
 - Each column of units is followed by a gap that holds the bottom-plate tracks of that column. A grounded metal 3 strip covers the gap, 0.4 um from the plates on their contact side and 1.34 um from the MIMs of the next column.
-- Each unit's plate is reached by a via stack beside its MIM and a metal 1 stub under the plate to a metal 2 track of its net in the gap. The tracks run down to metal 1 trunks below the array, under a grounded metal 3 plane, and every trunk ends in a metal 2 pin on the left.
-- The top plates are joined by a metal 4 strap down every column and a metal 4 join below the first active row. A short metal 4 strap along every row gap and one beside every unit's bottom-plate contact give every unit the same top-plate metal around it, including the units at the edge of the array.
+- The tracks of a column are a shielded route of ``awatile.routes`` (see the shielded routes document): metal 2 tracks, one for each net of the column, between two grounded metal 2 side wires that are tied to the strip by via2 at most 2 um apart. The strip is the route's plane.
+- Each unit's plate is reached by a via stack beside its MIM and a metal 1 stub under the plate and the left side wire to the metal 2 track of its net. The tracks run down to metal 1 trunks below the array, and every trunk ends in a metal 2 pin on the left.
+- The trunks are a second shielded route, on metal 1 between grounded metal 1 side wires, under the metal 3 plane that joins the strips. Its side wires are tied to the plane through via1 and via2, except where a track comes down across them.
+- Every track and trunk ends at the last unit of its net, while the side wires and the plane run on.
+- The top plates are joined by a metal 4 strap down every column and a metal 4 join below the first active row. A short metal 4 strap along every row gap and one beside every unit's bottom-plate contact give every unit the same top-plate metal around it, including the units at the edge of the array. The strap beside the contacts keeps one metal 4 spacing (0.3 um) from them, so it lies mostly over the gap between the plates and the strip and not over the grounded strip, to keep the top plate's capacitance to ground down.
 - No bottom-plate wire runs under the top-plate metal without the metal 3 shield between them.
 
 .. list-table:: Geometry
@@ -59,9 +62,11 @@ Every dummy unit has both plates on VSS. Magic's rules keep any metal 3 that is 
    * - row pitch
      - 3.54 um
    * - column pitch, 12 nets
-     - 11.22 um
+     - 10.83 um
    * - track pitch in a gap
-     - 0.40 um
+     - 0.37 um
+   * - gap from a track to a side wire
+     - 0.23 um, so that a track's via pad keeps 0.14 um
    * - trunk pitch
      - 0.46 um
 
@@ -79,16 +84,16 @@ Every dummy unit has both plates on VSS. Magic's rules keep any metal 3 that is 
      - bottom plate of that weight
    * - VSS
      - metal 3
-     - shield, trunk plane and dummy units
+     - strips, trunk plane, side wires and dummy units
 
 Results
 -------
 
-Each weight is measured in ngspice on the extracted netlist as the capacitance from its bottom-plate net to TOP at 1 MHz, with every other port at AC ground. It is given in units of the mean unit capacitance (the sum of all bottom-plate capacitances over the number of units). The kit's MIM model gives 9.245 fF for a unit at tt (2.0 fF/um2 over a drawn side of 2 um widened by 0.15 um). In the extracted test array the wiring adds 17.35 fF between TOP and the bottom plates at every corner, about 1.16 fF for each of its 15 units.
+Each weight is measured in ngspice on the extracted netlist as the capacitance from its bottom-plate net to TOP at 1 MHz, with every other port at AC ground. It is given in units of the mean unit capacitance (the sum of all bottom-plate capacitances over the number of units). The kit's MIM model gives 9.245 fF for a unit at tt (2.0 fF/um2 over a drawn side of 2 um widened by 0.15 um). In the extracted test array the wiring adds 18.18 fF between TOP and the bottom plates at every corner, about 1.21 fF for each of its 15 units.
 
 The limit on the test array is one standard deviation of the kit's mismatch of a single unit, 0.0047 / 2.15 = 0.22% of a unit, so that the array as drawn is limited by the kit's matching and not by its wiring. A Monte Carlo of 1000 units with the kit's mismatch models gave 0.215% (``studies/mim_mismatch.py --count 1000 --seed 11``).
 
-The test array was measured by ``signoff run signoff/primitives.toml``.
+The test array was measured by ``signoff run signoff/primitives.toml`` (2026-12-22, commit 033517d).
 
 .. list-table:: cdac_test
    :header-rows: 1
@@ -98,35 +103,35 @@ The test array was measured by ``signoff run signoff/primitives.toml``.
      - ss_hot
      - ff_cold
    * - unit capacitance (fF)
-     - 10.402
-     - 12.396
-     - 8.674
+     - 10.457
+     - 12.451
+     - 8.729
    * - BOT3 (8 units)
-     - 8.0005
      - 8.0004
-     - 8.0006
+     - 8.0003
+     - 8.0005
    * - BOT2 (4 units)
-     - 3.9988
-     - 3.9990
-     - 3.9985
+     - 3.9995
+     - 3.9996
+     - 3.9994
    * - BOT1 (2 units)
-     - 2.0004
-     - 2.0003
-     - 2.0004
+     - 1.9999
+     - 1.9999
+     - 1.9998
    * - BOT0 (1 unit)
      - 1.0003
+     - 1.0002
      - 1.0003
-     - 1.0004
    * - largest error (units), at most 0.0022
-     - 0.0012
-     - 0.0010
-     - 0.0015
+     - 0.0005
+     - 0.0004
+     - 0.0006
    * - top plate to ground (fF)
-     - 14.65
-     - 14.65
-     - 14.65
+     - 13.85
+     - 13.85
+     - 13.85
 
-The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_weights``. No row of the specification applies to the array before calibration, so these figures are recorded and gate nothing.
+The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_weights`` (2026-12-22, commit 033517d). No row of the specification applies to the array before calibration, so these figures are recorded and gate nothing.
 
 .. list-table:: cdac_array
    :header-rows: 1
@@ -136,34 +141,34 @@ The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_w
      - ss_hot
      - ff_cold
    * - unit capacitance (fF)
-     - 10.401
-     - 12.395
-     - 8.673
+     - 10.458
+     - 12.452
+     - 8.730
    * - BOT9 (237 units)
-     - 237.07
-     - 237.05
-     - 237.08
+     - 236.999
+     - 236.999
+     - 236.999
    * - BOT8 (128 units)
-     - 127.93
-     - 127.94
-     - 127.92
+     - 127.999
+     - 128.000
+     - 127.999
    * - BOT7 (68 units)
-     - 67.966
-     - 67.971
-     - 67.959
+     - 68.000
+     - 68.000
+     - 68.000
    * - BOTP (16 units)
-     - 16.028
-     - 16.024
-     - 16.034
+     - 16.000
+     - 16.000
+     - 16.001
    * - largest error (units)
-     - 0.068
-     - 0.057
-     - 0.082
+     - 0.0012
+     - 0.0010
+     - 0.0014
    * - top plate to ground (fF)
-     - 343.1
-     - 343.1
-     - 343.1
+     - 316.6
+     - 316.6
+     - 316.6
 
-The largest error of the full array is about twice the standard deviation of the MSB's random mismatch (0.0022 x 237 ^ 0.5 = 0.034 units). Its source has not been isolated. It is a difference of about 0.01 fF in the wiring coupling of a unit between nets, and calibration removes it in the converter. An array that must match to its random mismatch without calibration cannot use this generator as it stands.
+The largest error of the full array is BOT9's, 0.0014 units at ff_cold, far below the standard deviation of the MSB's random mismatch (0.0022 x 237 ^ 0.5 = 0.034 units). Before the bottom-plate routes had side wires, it was 0.082 units, and the coupling of a unit's wiring to TOP ranged from 1.150 fF (BOT0) to 1.215 fF (BOTH) over the nets. It now ranges from 1.210 fF to 1.214 fF (the extracted netlists of ``signoff extract signoff/sar_adc.toml cdac_array`` at commits df22eee and 033517d). The side wires add capacitance from the bottom plates to ground, 1,386 fF over all nets of the array against 1,237 fF before, most of it on BOT9 (520 fF), whose track is the first of every column and runs beside a side wire. The shielded routes document compares both arrays before and after the move.
 
-The areas given by sign-off are 1,222 um2 for ``cdac_test`` and 26,976 um2 for ``cdac_array``.
+The areas given by sign-off are 1,200 um2 for ``cdac_test`` and 26,045 um2 for ``cdac_array``.

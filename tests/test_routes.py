@@ -9,8 +9,6 @@ import pytest
 from awatile import routes
 from awatile.layout import DBU, CellBuilder
 
-ROOT = Path(__file__).resolve().parents[1]
-
 
 def region(route, layer, net=None):
     result = kdb.Region()
