@@ -4,7 +4,7 @@ PYTHON = $(VENV)/bin/python
 ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded
+PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded shielded_route
 GDS = $(PRIMITIVES:%=build/gds/%.gds) build/gds/cdac_array.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
 LIBRARY = $(wildcard awatile/*.py)
