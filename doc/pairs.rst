@@ -65,3 +65,29 @@ Test cells
      - two NMOS of 8 fingers of 3/1 um
      - ``ABABBABA`` with dummies
      - p-tap (VSS), n-well ring (VDD), both required by the marker
+
+Every test cell has a schematic of record in ``schematic/`` that lists the two devices with ``m`` equal to their fingers and leaves the dummies out. The mirror's bench, ``benches/mirror_ratio.sp``, drives the reference with 20 uA and holds the output at the reference drain voltage, so the ratio of the currents is the ratio of the finger counts. Its row, 3.96 to 4.04, catches one finger lost or gained, which moves the ratio by 12%. The offset of the common-centroid pair is measured by its own bench (see the pair matching document).
+
+.. list-table:: Test cells in ``signoff run signoff/primitives.toml`` (2026-12-22, commit 661f321, SIGNOFF PASS)
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+     - figure
+   * - ``nmos_pair_interdigitated``
+     - 413.3
+     - 41.9
+     -
+   * - ``pmos_pair_centroid``
+     - 756.2
+     - 143.4
+     -
+   * - ``pmos_mirror``
+     - 476.5
+     - 73.3
+     - ratio 4.000 at tt, ss_hot and ff_cold
+   * - ``nmos_pair_guarded``
+     - 603.8
+     - 73.3
+     - two rings around each marked device, as required (``guard_rings``, least margin 0)

@@ -1,5 +1,13 @@
-* pmos current mirror 1:4, reference 2 fingers of 2/2 um, output 8
+* pmos current mirror 1:4 of 2/2 um fingers, reference 2 and output 8, each finger its own instance
 .subckt pmos_mirror IN OUT VDD VSS
-XA IN IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=2
-XB OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=8
+XA1 IN IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XA2 IN IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB1 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB2 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB3 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB4 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB5 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB6 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB7 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+XB8 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 .ends

@@ -30,7 +30,7 @@ ASSIGNMENT = re.compile(r"(\w+)\s*=\s*([^\s;]+)")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SIMULATOR_ERROR = re.compile(r"\berror\b|\bfailed\b|can't find model|not available", re.IGNORECASE)
 
-# thresholds of the schematic's two kit instances at the operating point of vdiff = 0
+# thresholds of the instances XA and XB of a netlist with one instance a side, at the operating point of vdiff = 0
 PROBES = [
     "op",
     f"let threshold_a = @m.xdut.xa.m{DEVICE}[vth]",
@@ -211,7 +211,7 @@ def main():
     parser.add_argument("--section", default=SECTION)
     parser.add_argument("--folder", default="build/studies/pair_offset")
     parser.add_argument("--thresholds", action="store_true",
-                        help="also print each sample's offset over its threshold difference (schematic only)")
+                        help="also print each sample's offset over its threshold difference (a netlist with one instance XA and XB a side)")
     arguments = parser.parse_args()
 
     estimate = hand_estimate_mv()

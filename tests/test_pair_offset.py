@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pair_offset"
 PARAMETER = "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"
 
-# offset over threshold difference of the schematic's two instances at the bench's bias (pair_offset.py --thresholds)
+# offset over threshold difference of the two instances of the shared-draw case at the bench's bias
 MODEL_GAIN = 1.048
 
 # 99th percentile of a 30-sample sigma over the true sigma, sqrt(chi-square(0.99, 29) / 29)
@@ -191,7 +191,7 @@ def test_row_between_matched_pair_and_half_area():
 
 @pytest.mark.kit
 def test_model_gain_of_threshold_difference(tmp_path):
-    values = pair_offset.samples(pair_offset.SCHEMATIC, 1, tmp_path, probes=True)[0]
+    values = pair_offset.samples(CASES / "pmos_pair_shared_draw.spice", 1, tmp_path, probes=True)[0]
     difference = (values["threshold_a"] - values["threshold_b"]) * 1000
     assert -values["offset_mv"] / difference == pytest.approx(MODEL_GAIN, abs=0.002)
 
@@ -203,16 +203,14 @@ def sigma_ratio(netlist, folder):
 
 
 @pytest.mark.kit
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="ngspice draws one AGAUSS for each kit instance, so m=8 gives the eight fingers of a side "
-                          "one threshold, and seeds 1 to 30 give 10.3 mV, 3.8 times the hand estimate")
 def test_schematic_sigma_near_hand_estimate(tmp_path):
     assert BAND[0] < sigma_ratio(pair_offset.SCHEMATIC, tmp_path) < BAND[1]
 
 
+# ngspice draws one AGAUSS for each kit instance, so m=8 gives all eight fingers of a side one threshold
 @pytest.mark.kit
-def test_finger_netlist_sigma_near_hand_estimate(tmp_path):
-    assert BAND[0] < sigma_ratio(CASES / "pmos_pair_fingers.spice", tmp_path) < BAND[1]
+def test_shared_draw_is_outside_the_band(tmp_path):
+    assert sigma_ratio(CASES / "pmos_pair_shared_draw.spice", tmp_path) > BAND[1]
 
 
 @pytest.mark.kit
