@@ -183,3 +183,13 @@ Found while building
      - weight error of the array as drawn
      - Top-plate metal is placed beside every unit (a strap along every row gap and one beside every bottom-plate contact), so every unit sees the same top-plate metal.
      - The row ``cdac_weight_error`` on the test array. The full array's remaining error is recorded in the capacitor array document.
+   * - AW-4
+     - ngspice draws the kit's mismatch (AGAUSS) once for each instance of a kit subcircuit, and ``m`` repeats that one device. A schematic that writes the eight fingers of a side of ``pmos_pair_centroid`` as one instance with ``m=8`` gives a side a single threshold shift, and 30 samples of the offset bench gave 10.31 mV against the 2.84 mV of the same seeds with every finger written out.
+     - Monte Carlo of a schematic three times too pessimistic
+     - Every transistor schematic of the library writes each finger out as its own kit instance. Extracted netlists have one instance for each finger already. The MIM arrays' schematics keep ``m`` for LVS only, because no bench simulates them with mismatch.
+     - ``tests/test_pair_offset.py`` (the schematic inside 0.75 to 1.33 of the hand estimate, and the shared-draw case above that band) and the row ``pair_offset``.
+   * - AW-5
+     - Before its bottom-plate tracks had grounded side wires, each unit's wiring coupled to TOP by 1.150 fF (BOT0) to 1.215 fF (BOTH) depending on its net, and ``cdac_array`` had a systematic weight error of 0.082 units at ff_cold.
+     - weight error of the array as drawn
+     - The bottom-plate tracks run on the shielded route helpers, between grounded side wires, and the metal 4 strap beside the contacts moved off the grounded strip. The coupling now ranges from 1.210 to 1.214 fF, the error is 0.0014 units, and TOP to ground fell from 343 fF to 317 fF.
+     - The row ``cdac_weight_error`` on the test array and the array_weights bench of ``cdac_array``. The figures before and after are in the shielded routes document.

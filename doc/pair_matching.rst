@@ -44,7 +44,7 @@ An offset outside the sweep leaves the measure empty. ngspice then reports an er
    * - transconductance of side A
      - 0.63 mS
 
-The operating point was printed by ngspice from the deck that ``studies/pair_offset.py --thresholds`` writes for seed 1, with ``v(s)`` and the operating values of side A added.
+The operating point was printed by ngspice from the deck that ``studies/pair_offset.py --thresholds`` wrote for seed 1 at commit 264cc05, when the schematic still had one kit instance a side, with ``v(s)`` and the operating values of side A added.
 
 Mismatch model
 --------------
@@ -92,7 +92,7 @@ Thirty samples cannot separate a halved area from chance reliably. The row catch
 Results
 -------
 
-The bench has only been run on the schematic so far. All runs below were made on 2026-12-22 at commit 264cc05.
+All runs below were made on 2026-12-22 at commit 544e05d.
 
 .. list-table::
    :header-rows: 1
@@ -101,24 +101,28 @@ The bench has only been run on the schematic so far. All runs below were made on
      - netlist
      - sigma over 30 samples
      - over the hand estimate
-   * - ``signoff sim signoff/primitives.toml pair_offset --schematic``
+   * - ``signoff sim signoff/primitives.toml pair_offset --samples 30``
+     - extracted layout
+     - 3.00 mV (row met)
+     - 1.12
+   * - ``signoff sim signoff/primitives.toml pair_offset --schematic --samples 30``
      - schematic
-     - 10.31 mV (row missed)
-     - 3.84
-   * - ``python studies/pair_offset.py --thresholds``
+     - 2.84 mV (row met)
+     - 1.06
+   * - ``python studies/pair_offset.py``
      - schematic
-     - 10.31 mV
-     - 3.84
-   * - ``python studies/pair_offset.py --netlist tests/cases/pair_offset/pmos_pair_fingers.spice --folder build/studies/pair_offset_fingers``
-     - every finger its own kit instance
      - 2.84 mV
      - 1.06
+   * - ``python studies/pair_offset.py --netlist tests/cases/pair_offset/pmos_pair_shared_draw.spice --folder build/studies/pair_offset_shared --thresholds``
+     - one kit instance with ``m=8`` a side
+     - 10.31 mV
+     - 3.84
 
-Sign-off gave offsets from -18.90 mV to +17.96 mV on the schematic. The study runs the same testbench under the kit's ``tt_mm`` section with the kit's ngspice start-up file, which sets hsa compatibility, and draws the same samples as sign-off to every printed digit in all 30 samples.
+The study runs the same testbench under the kit's ``tt_mm`` section with the kit's ngspice start-up file, which sets hsa compatibility, and draws the same samples as sign-off to every printed digit. The extracted netlist numbers its devices differently from the schematic, so its samples are other draws of the same distribution.
 
-The schematic misses the row because ngspice evaluates AGAUSS once for each instance of the kit's subcircuit, and ``m=8`` repeats that one device. The eight fingers of a side then share a single threshold shift, and a side matches like one 5 um2 finger, sqrt(8) times worse than its 40 um2. The expected sigma is 7.95 mV, and seeds 1 to 30 give 10.31 mV, a value that a shared draw exceeds in about 1% of samplings. With every finger written out as its own instance, the same seeds give 2.84 mV, 1.01 times the expected sigma.
+The schematic writes every finger out as its own kit instance. ngspice evaluates AGAUSS once for each instance of the kit's subcircuit, and ``m=8`` repeats that one device, so the eight fingers of a side written as one instance would share a single threshold shift and the side would match like one 5 um2 finger, sqrt(8) times worse than its 40 um2. The shared-draw case shows this at 7.95 mV expected and 10.31 mV for seeds 1 to 30. The extracted netlist has one instance for each finger, as Magic extracts them.
 
 Checks
 ------
 
-``tests/test_pair_offset.py`` reads the coefficient from the kit's combined models and holds the row's limit between 2.81 mV times 1.31 and the half-area estimate. It runs the study on seeds 1 to 30 and expects a sigma between 0.75 and 1.33 times the hand estimate. A doubled sigma stays inside this band in 0.2% of samplings and a halved area in 24%. The finger netlist passes. The schematic gives 3.84 and is a listed miss until each of its fingers draws its own threshold shift. A third check runs a pair with two fingers on side A against eight on side B, whose offset lies outside the sweep, and expects the sample to be refused.
+``tests/test_pair_offset.py`` reads the coefficient from the kit's combined models and holds the row's limit between 2.81 mV times 1.31 and the half-area estimate. It runs the study on the schematic for seeds 1 to 30 and expects a sigma between 0.75 and 1.33 times the hand estimate. A doubled sigma stays inside this band in 0.2% of samplings and a halved area in 24%. The shared-draw case must fall above the band. The model's offset per threshold difference, 1.048, is held on the shared-draw case, whose two instances can be probed. A further check runs a pair with two fingers on side A against eight on side B, whose offset lies outside the sweep, and expects the sample to be refused.

@@ -66,7 +66,7 @@ Test cells
      - ``ABABBABA`` with dummies
      - p-tap (VSS), n-well ring (VDD), both required by the marker
 
-Every test cell has a schematic of record in ``schematic/`` that lists the two devices with ``m`` equal to their fingers and leaves the dummies out. The mirror's bench, ``benches/mirror_ratio.sp``, drives the reference with 20 uA and holds the output at the reference drain voltage, so the ratio of the currents is the ratio of the finger counts. Its row, 3.96 to 4.04, catches one finger lost or gained, which moves the ratio by 12%. The offset of the common-centroid pair is measured by its own bench (see the pair matching document).
+Every test cell has a schematic of record in ``schematic/`` that writes out each finger as its own kit instance and leaves the dummies out. A kit instance with ``m`` would give all its fingers one mismatch draw in a Monte Carlo run of the schematic (see the pair matching document). The mirror's bench, ``benches/mirror_ratio.sp``, drives the reference with 20 uA and holds the output at the reference drain voltage, so the ratio of the currents is the ratio of the finger counts. Its row, 3.96 to 4.04, catches one finger lost or gained, which moves the ratio by 12%. The offset of the common-centroid pair is measured by its own bench (see the pair matching document).
 
 .. list-table:: Test cells in ``signoff run signoff/primitives.toml`` (2026-12-22, commit 661f321, SIGNOFF PASS)
    :header-rows: 1
