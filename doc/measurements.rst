@@ -69,4 +69,4 @@ The full array fits its allowance with a wide margin, so no change to the CI for
 Bench time-outs
 ---------------
 
-Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy.
+Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy. The benches of the transistor primitives were timed on one core of an idle machine from the decks that sign-off wrote (commit 544e05d). One sample of the pair offset bench takes 0.46 s to 0.48 s and sets 0.02 minutes. One corner of the mirror ratio bench takes 0.35 s to 0.37 s and sets 0.02 minutes. The ring check on ``nmos_pair_guarded`` takes 0.25 s and sets 0.01 minutes (0.6 s).
