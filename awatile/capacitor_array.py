@@ -255,9 +255,10 @@ def build(name, table, centre_net, top_net="TOP", ground_net="VSS", unit=(2.0, 2
     crossings = []
     for column in range(1, slots_x - 1):
         present = [net for net in nets if any(owner[(column, row)] == net for row in range(slots_y))]
-        if not present:
-            continue
         x1, x2 = shield_span(column)
+        if not present:
+            builder.box("m3", x1, plane_bottom, x2, array_top)
+            continue
         half = TRACKS.span(len(present)) / 2
         centre = snap(x1 + TRACKS.plane_margin + half)
         highest = {net: max(at(column, row, 0, 0)[1] for row in range(slots_y) if owner[(column, row)] == net)

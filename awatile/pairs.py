@@ -130,8 +130,8 @@ class Group:
 
 
 def check_size(w, l, fingers):
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
-        raise PairError(f"a unit has an even number of fingers, at least 2, not {fingers!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise PairError(f"a unit has a whole number of fingers, at least 1, not {fingers!r}")
     if w < MIN_WIDTH:
         raise PairError(f"finger width {w} um is below the kit's minimum of {MIN_WIDTH} um")
     if l < MIN_LENGTH:
@@ -156,98 +156,129 @@ def build_group(builder, kind, pattern, nets, body, w, l, fingers=2, origin=(0.0
     for name, given in terminals.items():
         if set(given) != {"gate", "drain", "source"}:
             raise PairError(f"device {name} needs exactly gate, drain and source nets")
+    columns = max(len(row) for row in pattern)
+    if any(len(row) != columns for row in pattern):
+        raise PairError("every row of a pattern has the same length")
 
     device = DEVICES[kind]
     cell = builder.device(device, {"w": w, "l": l, "nf": fingers, "guard": 0, "botc": 0})
     unit = unit_geometry(builder, cell)
     pitch = snap(unit.extent[2] - unit.extent[0])
-    columns = max(len(row) for row in pattern)
-    if any(len(row) != columns for row in pattern):
-        raise PairError("every row of a pattern has the same length")
+    pad_top = max(box[3] for box in unit.pads)
 
     # net order on the spines: gates, drains, sources, body
+    # spines, left to right: gates, body, drains with the sources between them, body again. The two body
+    # spines give the first and the last drain spine the same neighbour.
+    contacts, gates = tracks_outward(names, terminals, body)
     order = []
-    for role in ("gate", "drain", "source"):
-        for name in names + [DUMMY]:
-            net = terminals[name][role]
-            if net not in order:
-                order.append(net)
-    spine_x = {net: origin[0] + SPINE_PITCH / 2 + index * SPINE_PITCH for index, net in enumerate(order)}
+    for net in gates[1:] + [body] + contacts[1:]:
+        if net not in order:
+            order.append(net)
+    order.append(body)
+    spines = [(net, origin[0] + SPINE_PITCH / 2 + index * SPINE_PITCH) for index, net in enumerate(order)]
     first_column = origin[0] + len(order) * SPINE_PITCH + TRACK_CLEARANCE - unit.extent[0]
+    row_left = first_column + unit.extent[0]
+    row_right = first_column + (columns - 1) * pitch + unit.extent[2]
 
     group = Group(kind, None, tuple(names))
-    pad_top = max(box[3] for box in unit.pads)
     tracks = []
     y = origin[1]
     for line, row in enumerate(reversed(pattern)):
-        below = []
-        for role in ("drain", "source"):
-            for owner in row:
-                net = terminals[owner][role]
-                if net not in below:
-                    below.append(net)
-        above = []
-        for owner in row:
-            net = terminals[owner]["gate"]
-            if net not in above:
-                above.append(net)
+        # every other row is mirrored about its axis, with the device order of its tracks reversed, so that
+        # two rows of a point-symmetric pattern give both sides the same neighbours
+        flipped = line % 2 == 1
+        sequence = names[::-1] if flipped else names
+        contacts, gates = tracks_outward(sequence, terminals, body)
 
-        # tracks under the row, then the row, then the gate tracks over it
-        below_y = {net: y + TRACK_PITCH / 2 + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
-        row_y = y + len(below) * TRACK_PITCH + TRACK_CLEARANCE - unit.diffusion[1]
-        first_gate = row_y + pad_top + TRACK_CLEARANCE + TRACK_WIDTH / 2
-        above_y = {net: first_gate + index * TRACK_PITCH for index, net in enumerate(above)}
-        row_left = first_column + unit.extent[0]
-        row_right = first_column + (columns - 1) * pitch + unit.extent[2]
+        def place_tracks(nets_outward, start):
+            return {net: start + (len(nets_outward) - 1 - index) * TRACK_PITCH for index, net in enumerate(nets_outward)}
+
+        lower, upper = (gates, contacts) if flipped else (contacts, gates)
+        lower_y = place_tracks(lower, y + TRACK_PITCH / 2)
+        lower_reach = pad_top if flipped else -unit.diffusion[1]
+        row_y = y + len(lower) * TRACK_PITCH + TRACK_CLEARANCE + lower_reach
+        upper_reach = -unit.diffusion[1] if flipped else pad_top
+        first_upper = row_y + upper_reach + TRACK_CLEARANCE + TRACK_WIDTH / 2
+        upper_y = {net: first_upper + index * TRACK_PITCH for index, net in enumerate(upper)}
+        gate_y, contact_y = (lower_y, upper_y) if flipped else (upper_y, lower_y)
+
+        def at(box, x):
+            if flipped:
+                return (x + box[0], row_y - box[3], x + box[2], row_y - box[1])
+            return (x + box[0], row_y + box[1], x + box[2], row_y + box[3])
 
         for column, owner in enumerate(row):
             x = first_column + column * pitch
-            builder.place(cell, x, row_y)
+            builder.place(cell, x, row_y, mirror=flipped)
             if owner is not DUMMY:
-                centre = (x + (unit.diffusion[0] + unit.diffusion[2]) / 2, row_y + (unit.diffusion[1] + unit.diffusion[3]) / 2)
-                group.units.setdefault(owner, []).append(centre)
+                area = at(unit.diffusion, x)
+                group.units.setdefault(owner, []).append(((area[0] + area[2]) / 2, (area[1] + area[3]) / 2))
             given = terminals[owner]
 
-            # gate bar over every pad, a stub up to the gate track
-            pads = [(x + b[0], row_y + b[1], x + b[2], row_y + b[3]) for b in unit.pads]
+            # gate bar over every pad, a stub to the gate track
+            pads = [at(box, x) for box in unit.pads]
             builder.box("m1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
             stub_x = snap((pads[0][0] + pads[-1][2]) / 2)
-            track = above_y[given["gate"]]
-            builder.box("m1", stub_x - STUB_WIDTH / 2, pads[0][1], stub_x + STUB_WIDTH / 2, track)
+            track = gate_y[given["gate"]]
+            builder.box("m1", stub_x - STUB_WIDTH / 2, min(track, pads[0][1]), stub_x + STUB_WIDTH / 2, max(track, pads[0][3]))
             builder.via("via1", stub_x, track)
 
-            # sources on even strips, drains on odd ones, each strip down to its track
+            # sources on even strips, drains on odd ones, each strip to its track
             for index, strip in enumerate(unit.strips):
                 role = "source" if index % 2 == 0 else "drain"
-                track = below_y[given[role]]
-                strip_x = snap(x + (strip[0] + strip[2]) / 2)
-                builder.box("m1", x + strip[0], track, x + strip[2], row_y + strip[3])
-                builder.via("via1", strip_x, track)
+                track = contact_y[given[role]]
+                box = at(strip, x)
+                builder.box("m1", box[0], min(track, box[1]), box[2], max(track, box[3]))
+                builder.via("via1", snap((box[0] + box[2]) / 2), track)
 
-        for net, track in list(below_y.items()) + list(above_y.items()):
-            tracks.append((net, track, row_right))
-        y = max(above_y.values()) + TRACK_PITCH / 2 + ROW_GAP
+        for net, track in list(lower_y.items()) + list(upper_y.items()):
+            tracks.append((net, track))
+        y = max(upper_y.values()) + TRACK_PITCH / 2 + ROW_GAP
 
         # one implant over the row, so the gaps between units leave no slivers
-        implant = IMPLANT[kind]
-        builder.box(implant, row_left + 0.06, row_y + unit.extent[1] + 0.06, row_right - 0.06, row_y + unit.extent[3] - 0.06)
+        extent = at(unit.extent, 0)
+        builder.box(IMPLANT[kind], row_left + 0.06, extent[1] + 0.06, row_right - 0.06, extent[3] - 0.06)
 
-    # tracks on m2 from the spine to the end of their row, spines on m3
-    for net, track, right in tracks:
-        builder.box("m2", spine_x[net] - TRACK_WIDTH / 2, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2)
-        builder.via("via2", spine_x[net], track)
-    for net in order:
-        ys = [track for each, track, _ in tracks if each == net]
+    # every track on m2 runs under every spine, so the two sides of a pair have tracks of one length that
+    # cross the same spines; spines on m3
+    start = spines[0][1] - TRACK_WIDTH / 2
+    for net, track in tracks:
+        own = [x for each, x in spines if each == net]
+        builder.box("m2", start, track - TRACK_WIDTH / 2, row_right, track + TRACK_WIDTH / 2)
+        for x in own:
+            builder.via("via2", x, track)
+    for net, x in spines:
+        ys = [track for each, track in tracks if each == net]
         low, high = min(ys) - TRACK_WIDTH / 2, max(ys) + TRACK_WIDTH / 2
         high = max(high, low + SPINE_LENGTH)
-        group.spines[net] = (spine_x[net], low, high)
-        builder.box("m3", spine_x[net] - SPINE_WIDTH / 2, low, spine_x[net] + SPINE_WIDTH / 2, high)
+        group.spines.setdefault(net, (x, low, high))
+        builder.box("m3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
 
-    right = first_column + (columns - 1) * pitch + unit.extent[2]
-    group.extent = (origin[0], origin[1], right, y - ROW_GAP)
+    group.extent = (origin[0], origin[1], row_right, y - ROW_GAP)
     if kind == "pfet":
-        builder.box("nwell", origin[0] - WELL_ENCLOSURE, origin[1] - WELL_ENCLOSURE, right + WELL_ENCLOSURE, y - ROW_GAP + WELL_ENCLOSURE)
+        builder.box("nwell", origin[0] - WELL_ENCLOSURE, origin[1] - WELL_ENCLOSURE, row_right + WELL_ENCLOSURE, y - ROW_GAP + WELL_ENCLOSURE)
     return group
+
+
+def tracks_outward(sequence, terminals, body):
+    """Nets of the contact tracks and of the gate tracks of a row, from the row outward.
+
+    The body comes first, beside the row, where the dummies reach it. The drains of the first half of the
+    devices come next, the shared sources in the middle, then the drains of the second half, so that the
+    two sides of a pair each have a source track on one side.
+    """
+    half = (len(sequence) + 1) // 2
+    contacts = [body]
+    for net in ([terminals[name]["drain"] for name in sequence[:half]]
+                + [terminals[name]["source"] for name in sequence]
+                + [terminals[name]["drain"] for name in sequence[half:]]):
+        if net not in contacts:
+            contacts.append(net)
+    gates = [body]
+    for name in sequence:
+        if terminals[name]["gate"] not in gates:
+            gates.append(terminals[name]["gate"])
+    return contacts, gates
 
 
 def snap(value, grid=0.005):

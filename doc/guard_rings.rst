@@ -167,26 +167,14 @@ Sign-off bench
 
 ``signoff`` takes figures from a command bench only when the command reads ``$SIGNOFF_NETLIST`` (signoff 1.6c reports "never read $SIGNOFF_NETLIST, so its figures are not this circuit's" otherwise). With ``--netlist`` the check reads that netlist and fails unless the top cell of every layout is one of its subcircuits, which ties the layout judged to the cell of the bench.
 
-.. code-block:: toml
-
-   [[bench]]
-   name = "ring_check"
-   cell = "nmos_pair_guarded"
-   command = "python3 -m awatile.ring_check --netlist $SIGNOFF_NETLIST build/gds/nmos_pair_guarded.gds"
-   no_corners = "the ring check reads the drawn layout only"
-
-   [[spec]]
-   name = "guard_rings"
-   figure = "ring_check.least_margin"
-   min = 0
-   cell = "nmos_pair_guarded"
+The bench ``ring_check`` and the row ``guard_rings`` (at least 0) in ``signoff/primitives.toml`` run the check this way on ``nmos_pair_guarded``.
 
 A short ring exits with 1, which signoff reports as an error of the row ("exited with 1"), not as a figure below its minimum. The verdict is FAIL either way.
 
 Runs
 ----
 
-The rings were checked on a scratch cell that was not committed, under a scratch configuration that includes ``signoff/primitives.limits.toml``. The cell holds a kit ``nfet_g5v0d10v5`` (W 2 um, L 1 um, ``guard 0``) inside a ``ptap_ring`` on VSS and an open ``ntap_ring`` on VDD, and a kit ``pfet_g5v0d10v5`` of the same size inside a filled ``ntap_ring`` on VDD and a ``ptap_ring`` on VSS, each ring at its default gap around the device cell's bounding box. The rings of one net are joined on metal 2, one hvi box covers the cell, both devices are marked ``rings 2``, and the schematic was written by hand. The ring check ran as the bench above with a ``guard_rings`` row of at least 0.
+The standing evidence for the rings is the test cells ``nmos_pair_interdigitated``, ``pmos_pair_centroid``, ``pmos_mirror`` and ``nmos_pair_guarded``, which every run of ``signoff run signoff/primitives.toml`` checks in DRC and LVS. The defaults were first chosen on a scratch cell that was not committed, under a scratch configuration that includes ``signoff/primitives.limits.toml``. The cell holds a kit ``nfet_g5v0d10v5`` (W 2 um, L 1 um, ``guard 0``) inside a ``ptap_ring`` on VSS and an open ``ntap_ring`` on VDD, and a kit ``pfet_g5v0d10v5`` of the same size inside a filled ``ntap_ring`` on VDD and a ``ptap_ring`` on VSS, each ring at its default gap around the device cell's bounding box. The rings of one net are joined on metal 2, one hvi box covers the cell, both devices are marked ``rings 2``, and the schematic was written apart from the layout. The ring check ran as the bench above with a ``guard_rings`` row of at least 0.
 
 ``signoff run signoff/scratch_rings.toml`` on 2026-12-22 at commit 1129a9b gave ``SIGNOFF PASS``.
 

@@ -42,6 +42,9 @@ The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two c
    * - ``.ci/run`` on a clean clone with an empty ``HOME``, making the environment through ``make test`` (commit 8a505fd)
      - 37.3 s
      - 43.3 s
+   * - ``.ci/run`` on a clean clone with an empty ``HOME``, with the transistor primitives (261 tests, six test cells and 30 samples of the pair offset bench, commit 63ca030)
+     - 71.4 s
+     - 93.1 s
 
 Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only.
 
@@ -56,10 +59,10 @@ Against the budget
      - measured (core-minutes)
    * - unit tests and build from source
      - 4
-     - 0.4
+     - 0.4, and 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030)
    * - primitives sign-off
      - 8
-     - 0.13
+     - 0.13, and 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030)
    * - DRC, LVS and extraction of the converter's cells
      - 12
      - 0.19, for ``cdac_array`` alone
@@ -69,4 +72,4 @@ The full array fits its allowance with a wide margin, so no change to the CI for
 Bench time-outs
 ---------------
 
-Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy. The benches of the transistor primitives were timed on one core of an idle machine from the decks that sign-off wrote (commit 544e05d). One sample of the pair offset bench takes 0.46 s to 0.48 s and sets 0.02 minutes. One corner of the mirror ratio bench takes 0.35 s to 0.37 s and sets 0.02 minutes. The ring check on ``nmos_pair_guarded`` takes 0.25 s and sets 0.01 minutes (0.6 s).
+Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy. The benches of the transistor primitives were timed on one core from the decks that sign-off wrote (commit 544e05d), on an idle machine and again with eight busy processes beside them. One sample of the pair offset bench took 0.31 s to 0.50 s and sets 0.03 minutes (1.8 s), because Python and ngspice start-up under a loaded CI machine can double it. One corner of the mirror ratio bench took 0.20 s to 0.37 s and sets 0.02 minutes. The ring check on ``nmos_pair_guarded`` took 0.17 s to 0.25 s and sets 0.02 minutes.

@@ -22,9 +22,9 @@ Pair matching
 Offset testbench
 ----------------
 
-The testbench ``benches/pair_offset.sp`` biases the pair as in the preamplifier, with its gates at the common mode and its sources on a tail current. An ideal 250 uA source feeds S from VDD, the gates sit at VDD/2 (1.65 V at 3.3 V) split by a differential voltage vdiff, and both drains are held at 0.5 V by ideal sources. A DC sweep takes vdiff from -100 mV to +100 mV in 1 mV steps, and the testbench prints the vdiff at which the two drain currents are equal as ``offset_mv`` (V(GA) - V(GB), in mV, signed). The current difference is nearly linear over a step, and a sweep in 10 uV steps gives the same offset to eight digits in sample 2.
+The testbench ``benches/pair_offset.sp`` biases the pair as in the preamplifier, with its gates at the common mode and its sources on a tail current. An ideal 250 uA source feeds S from VDD, the gates sit at VDD/2 (1.65 V at 3.3 V) split by a differential voltage vdiff, and both drains are held at 0.5 V by ideal sources. A DC sweep takes vdiff from -100 mV to +100 mV in 1 mV steps, and the testbench prints the vdiff at which the two drain currents are equal as ``offset_mv`` (V(GA) - V(GB), in mV, signed).
 
-An offset outside the sweep leaves the measure empty. ngspice then reports an error and prints no ``offset_mv``, and sign-off voids the run instead of reading a zero. This was seen once with the sweep narrowed to +-0.1 mV, where sign-off reported all 30 runs as failed.
+An offset outside the sweep leaves the measure empty. ngspice then reports an error and prints no ``offset_mv``, and sign-off voids the run instead of reading a zero. ``tests/test_pair_offset.py`` runs a pair with two fingers on one side against eight on the other, whose offset lies outside the sweep, and expects the sample to be refused.
 
 .. list-table:: Operating point at tt with vdiff = 0, sample 1
    :header-rows: 1
@@ -61,7 +61,7 @@ With threshold mismatch alone, each side has a threshold sigma of 12 mV um / sqr
 
    \sigma_{os} = \sqrt{2} \cdot \frac{12\ \mathrm{mV\,um}}{\sqrt{40\ \mathrm{um^2}}} = 2.68\ \mathrm{mV}
 
-At the operating point above, the model turns a threshold difference into 1.048 times as much offset, in every one of 30 samples. The factor rises with the overdrive, from 1.018 with a 25 uA tail to 1.087 with 750 uA (sample 1), so the shifted threshold also changes the current through other terms of the model. The expected sigma of the testbench is therefore 2.81 mV.
+At the operating point above, the model turns a threshold difference into 1.048 times as much offset, in every one of 30 samples. The expected sigma of the testbench is therefore 2.81 mV.
 
 Specification row
 -----------------

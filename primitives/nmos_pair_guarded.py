@@ -9,7 +9,7 @@ RINGS = 2
 
 def build():
     builder = CellBuilder("nmos_pair_guarded")
-    pattern = pairs.with_dummies(pairs.common_centroid({"A": 4, "B": 4}, rows=1))
+    pattern = pairs.with_dummies(pairs.common_centroid({"A": 4, "B": 4}, rows=2))
     group = pairs.build_group(builder, "nfet", pattern, NETS, "VSS", w=3.0, l=1.0)
     tap = rings.ptap_ring(builder, group.extent, "VSS")
     well = rings.ntap_ring(builder, tap.outer, "VDD", fill_well=False)

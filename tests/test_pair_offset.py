@@ -19,35 +19,13 @@ SIGMA_PERCENTILE = 1.3076
 # a band around the hand estimate that a doubled sigma leaves
 BAND = (0.75, 1.33)
 
-FAILED_MEASURE = """\
-No. of Data Rows : 201
- meas dc offset_v when unbalance=0 failed!
-
-Note: Simulation executed from .control section
-Error: measure  offset_v  when(WHEN) : out of interval
-Warning from checkvalid: vector offset_v is not available or has zero length.
-Error: RHS "offset_v * 1000" invalid
-"""
-
-GOOD_RUN = """\
-No. of Data Rows : 201
-offset_v            =  -6.717256e-03
-offset_mv = -6.7172560e+00
-Note: Simulation executed from .control section
-"""
+FAILED_MEASURE = (CASES / "failed_measure.out").read_text()
+GOOD_RUN = (CASES / "good_run.out").read_text()
 
 
 def models(tmp_path, value_line):
     path = tmp_path / "models_global.spice"
-    path.write_text("\n".join([
-        "* Matching constants.",
-        f"* {PARAMETER} = 9.9e-02 in a comment",
-        ".param",
-        "+ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT",
-        value_line,
-        "+ sw_mm_cmim = 4.700e-03 ;  MIM capacitor",
-        "",
-    ]))
+    path.write_text((CASES / "models_global.spice").read_text().replace("VALUE_LINE", value_line))
     return path
 
 

@@ -1,8 +1,12 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from awatile import pairs
 from awatile.layout import CellBuilder
 
+ROOT = Path(__file__).resolve().parents[1]
 PAIR = {"A": 4, "B": 4}
 MIRROR = {"A": 1, "B": 4}
 
@@ -83,8 +87,8 @@ def test_dummies_sit_at_both_ends():
 @pytest.mark.parametrize("w, l, fingers, words", [
     (0.41, 1.0, 2, "below the kit's minimum of 0.42"),
     (2.0, 0.49, 2, "below the kit's minimum of 0.5"),
-    (2.0, 1.0, 3, "even number of fingers"),
-    (2.0, 1.0, 0, "even number of fingers"),
+    (2.0, 1.0, 0, "at least 1"),
+    (2.0, 1.0, 1.5, "whole number of fingers"),
 ])
 def test_impossible_size_is_refused_before_magic_runs(tmp_path, w, l, fingers, words):
     builder = CellBuilder("refused", cache=tmp_path)
@@ -118,3 +122,55 @@ def test_drawn_common_centroid_pair_shares_its_centroid(tmp_path):
         middles.append((sum(x for x, _ in points) / 4, sum(y for _, y in points) / 4))
     assert middles[0] == pytest.approx(middles[1], abs=1e-6)
     assert set(group.spines) == {"GA", "GB", "DA", "DB", "S", "VDD"}
+
+
+def test_mirrored_row_swaps_the_track_order():
+    terminals = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
+    assert pairs.tracks_outward(["A", "B"], terminals, "VDD") == (["VDD", "DA", "S", "DB"], ["VDD", "GA", "GB"])
+    assert pairs.tracks_outward(["B", "A"], terminals, "VDD") == (["VDD", "DB", "S", "DA"], ["VDD", "GB", "GA"])
+
+
+def test_mirror_shares_its_gate_and_body_nets():
+    terminals = {"A": {"gate": "IN", "drain": "IN", "source": "VDD"}, "B": {"gate": "IN", "drain": "OUT", "source": "VDD"}}
+    assert pairs.tracks_outward(["A", "B"], terminals, "VDD") == (["VDD", "IN", "OUT"], ["VDD", "IN"])
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_odd_finger_units_have_alternating_strips(tmp_path, fingers):
+    builder = CellBuilder("odd", cache=tmp_path)
+    nets = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
+    pairs.build_group(builder, "nfet", ["AB"], nets, "VSS", w=1.0, l=0.5, fingers=fingers)
+    cell = next(iter(builder.devices.values()))
+    assert len(pairs.unit_geometry(builder, cell).strips) == fingers + 1
+
+
+def coupling(cell):
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT, check=True, capture_output=True)
+    found = {}
+    for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            key = frozenset(words[1:3])
+            found[key] = found.get(key, 0.0) + float(words[3]) * 1e15
+    if not found:
+        raise AssertionError(f"no capacitor in the extracted {cell}")
+    return found
+
+
+SWAP = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+
+
+# two mirrored rows give both sides the same neighbours and tracks of one length; the layout before the rows
+# were mirrored had 6.75 fF from DA to S against 8.50 fF from DB to S
+@pytest.mark.kit
+@pytest.mark.parametrize("cell", ["pmos_pair_centroid", "nmos_pair_guarded"])
+def test_two_row_pair_couples_alike_on_both_sides(cell):
+    found = coupling(cell)
+    for key, value in found.items():
+        partner = frozenset(SWAP.get(net, net) for net in key)
+        other = found.get(partner, 0.0)
+        assert abs(value - other) <= max(0.05 * max(value, other), 0.1), (sorted(key), value, other)
+    for first, second in (("DA", "DB"), ("GA", "GB")):
+        totals = [sum(value for key, value in found.items() if net in key) for net in (first, second)]
+        assert totals[0] == pytest.approx(totals[1], rel=0.01)

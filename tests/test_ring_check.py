@@ -64,7 +64,7 @@ def test_closed_rings_are_counted(tmp_path, case, found):
     assert result.stderr == ""
 
 
-@pytest.mark.parametrize("case", ["gap_legal", "gap_one_step", "c_shape", "corner_touch"])
+@pytest.mark.parametrize("case", ["gap_legal", "gap_one_step", "c_shape", "one_tap_short", "corner_touch"])
 def test_open_ring_is_no_ring(tmp_path, case):
     path = write_case(case, tmp_path)
     result = check(path)
