@@ -193,3 +193,8 @@ Found while building
      - weight error of the array as drawn
      - The bottom-plate tracks run on the shielded route helpers, between grounded side wires, and the metal 4 strap beside the contacts moved off the grounded strip. The coupling now ranges from 1.210 to 1.214 fF, the error is 0.0014 units, and TOP to ground fell from 343 fF to 317 fF.
      - The row ``cdac_weight_error`` on the test array and the array_weights bench of ``cdac_array``. The figures before and after are in the shielded routes document.
+   * - AW-6
+     - The first pair layout ordered every row's tracks and the spines by device name, so DA always lay beside the body track and DB beside the source. In the extracted ``pmos_pair_centroid`` DA and DB coupled to S by 6.75 and 8.50 fF and to VDD by 6.28 and 4.49 fF. Sign-off passes such a pair, and the offset bench at DC cannot see it.
+     - dynamic offset of the comparator's preamplifier and latch 1
+     - Every second row is mirrored with its track order reversed, the source track lies between the drains, the body has a spine at both ends, and every track runs under all spines. The couplings now agree within 0.12 fF. A single row stays asymmetric, so pairs whose dynamic matching matters are drawn in two rows.
+     - ``tests/test_pairs.py`` (every coupling of the two-row cells against its mirror image within 5% or 0.1 fF, and the totals within 1%). The figures are in the transistor pairs document.

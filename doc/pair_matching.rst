@@ -92,7 +92,7 @@ Thirty samples cannot separate a halved area from chance reliably. The row catch
 Results
 -------
 
-All runs below were made on 2026-12-22 at commit 544e05d.
+All runs below were made on 2026-12-22, at commit b061ce1 for the extracted layout and at commit 544e05d for the others.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +103,8 @@ All runs below were made on 2026-12-22 at commit 544e05d.
      - over the hand estimate
    * - ``signoff sim signoff/primitives.toml pair_offset --samples 30``
      - extracted layout
-     - 3.00 mV (row met)
-     - 1.12
+     - 2.79 mV (row met)
+     - 1.04
    * - ``signoff sim signoff/primitives.toml pair_offset --schematic --samples 30``
      - schematic
      - 2.84 mV (row met)

@@ -43,7 +43,7 @@ A width below 0.42 um, a length below 0.5 um or a finger count that is not a who
 Symmetry of the wiring
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Sign-off does not compare the parasitics of the two sides of a pair, yet a difference in the capacitance of the drains or gates of a dynamic preamplifier or latch gives a dynamic offset. A test (``tests/test_pairs.py``) extracts the two-row cells with ``signoff extract`` and holds every coupling of DA, DB, GA and GB against its mirror image, within 5% or 0.1 fF, and the total capacitance of each side within 1%. In the extraction of ``pmos_pair_centroid`` (2026-12-22, at the commit of this layout) DA and DB couple to S by 9.339 and 9.342 fF and to VDD by 6.671 and 6.685 fF, and the gates couple alike to within 0.12 fF. Before the rows were mirrored and the spines reordered, DA and DB coupled to S by 6.75 and 8.50 fF.
+Sign-off does not compare the parasitics of the two sides of a pair, yet a difference in the capacitance of the drains or gates of a dynamic preamplifier or latch gives a dynamic offset. A test (``tests/test_pairs.py``) extracts the two-row cells with ``signoff extract`` and holds every coupling of DA, DB, GA and GB against its mirror image, within 5% or 0.1 fF, and the total capacitance of each side within 1%. In the extraction of ``pmos_pair_centroid`` (2026-12-22, commit b061ce1) DA and DB couple to S by 9.339 and 9.342 fF and to VDD by 6.671 and 6.685 fF, and the gates couple alike to within 0.12 fF. Before the rows were mirrored and the spines reordered, DA and DB coupled to S by 6.75 and 8.50 fF.
 
 One row cannot be made symmetric in this way, because one drain track lies nearer the row than the other. In the extraction of ``nmos_pair_interdigitated`` (same run) DA couples to VSS by 4.38 fF and DB by 2.96 fF, and GA by 7.53 fF against 5.98 fF for GB. A pair whose dynamic matching matters is drawn in two rows.
 
@@ -76,7 +76,7 @@ Test cells
 
 Every test cell has a schematic of record in ``schematic/`` that writes out each finger as its own kit instance and leaves the dummies out. A kit instance with ``m`` would give all its fingers one mismatch draw in a Monte Carlo run of the schematic (see the pair matching document). The mirror's bench, ``benches/mirror_ratio.sp``, drives the reference with 20 uA and holds the output at the reference drain voltage, so the ratio of the currents is the ratio of the finger counts. Its row, 3.96 to 4.04, catches one finger lost or gained, which moves the ratio by 12%. The offset of the common-centroid pair is measured by its own bench (see the pair matching document).
 
-.. list-table:: Test cells in ``signoff run signoff/primitives.toml`` (2026-12-22, commit 661f321, SIGNOFF PASS)
+.. list-table:: Test cells in ``signoff run signoff/primitives.toml`` (2026-12-22, commit b061ce1, SIGNOFF PASS)
    :header-rows: 1
 
    * - cell
@@ -84,18 +84,18 @@ Every test cell has a schematic of record in ``schematic/`` that writes out each
      - wiring (fF)
      - figure
    * - ``nmos_pair_interdigitated``
-     - 413.3
-     - 41.9
+     - 421.5
+     - 43.1
      -
    * - ``pmos_pair_centroid``
-     - 756.2
-     - 143.4
-     -
+     - 776.9
+     - 151.0
+     - offset sigma 2.79 mV over 30 samples (``pair_offset``, at most 3.7 mV)
    * - ``pmos_mirror``
-     - 476.5
-     - 73.3
+     - 485.2
+     - 75.1
      - ratio 4.000 at tt, ss_hot and ff_cold
    * - ``nmos_pair_guarded``
-     - 603.8
-     - 73.3
+     - 705.9
+     - 87.9
      - two rings around each marked device, as required (``guard_rings``, least margin 0)
