@@ -45,6 +45,9 @@ The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two c
    * - ``.ci/run`` on a clean clone with an empty ``HOME``, with the transistor primitives (261 tests, six test cells and 30 samples of the pair offset bench, commit 63ca030)
      - 71.4 s
      - 93.1 s
+   * - the same after the symmetric pair layout and the mirror bench tests (273 tests, commit ba5fbbc)
+     - 61.7 s
+     - 81.9 s
 
 Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only.
 
