@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from awatile import routes
-from awatile.layout import CellBuilder
+from awatile.layout import CellBuilder, bounding, snap
 from awatile.tables import TableError, check_table, read_table
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -181,10 +181,6 @@ def unit_geometry(builder, cell):
     return UnitGeometry(m3, capm, bounding(top), bounding(bottom), min(box[0] for box in via3))
 
 
-def bounding(boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
 def overlaps(first, second):
     return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
@@ -342,7 +338,3 @@ def write_cell(name, table_path, output):
     table, centre_net = read_table(table_path)
     builder, _ = build(name, table, centre_net)
     return builder.write(output)
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 6)

@@ -52,6 +52,14 @@ def units(value):
     return int(round(value / DBU))
 
 
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def bounding(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
 def to_box(x1, y1, x2, y2):
     return kdb.Box(units(min(x1, x2)), units(min(y1, y2)), units(max(x1, x2)), units(max(y1, y2)))
 

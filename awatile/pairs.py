@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass, field
 
+from awatile import rings
+from awatile.layout import bounding, snap
+
 
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -114,10 +117,6 @@ def unit_geometry(builder, cell):
     pads.sort(key=lambda box: box[0])
     extent = cell.dbbox()
     return UnitGeometry(diffusion, strips, pads, (extent.left, extent.bottom, extent.right, extent.top))
-
-
-def bounding(boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 @dataclass
@@ -281,8 +280,6 @@ def tracks_outward(sequence, terminals, body):
     return contacts, gates
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 6)
 
 
 def tie(builder, group, net, ring):
@@ -307,3 +304,25 @@ def pins(builder, group, skip=()):
 def cover(builder, box, margin=0.2):
     """One thick-oxide marker over the whole cell, so that no hvi edge falls between devices."""
     builder.box("hvi", box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def body_tie(builder, group, body, substrate="VSS"):
+    """The body tie of a group: a p-tap ring for NMOS, or for PMOS a filled n-tap ring inside a p-tap ring.
+
+    Returns the rings from the inside out. The substrate ring of a PMOS group gets its own pin.
+    """
+    if group.kind == "nfet":
+        tap = rings.ptap_ring(builder, group.extent, body)
+        tie(builder, group, body, tap)
+        return [tap]
+    well = rings.ntap_ring(builder, group.extent, body, fill_well=True)
+    tap = rings.ptap_ring(builder, well.outer, substrate)
+    tie(builder, group, body, well)
+    ring_pin(builder, tap, substrate)
+    return [well, tap]
+
+
+def ring_pin(builder, ring, net):
+    """A metal 1 pin at the left end of the bottom side of a ring."""
+    side = ring.metal[0]
+    builder.pin("m1", net, side[0], side[1], side[0] + 1.0, side[3])

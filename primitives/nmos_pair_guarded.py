@@ -11,12 +11,10 @@ def build():
     builder = CellBuilder("nmos_pair_guarded")
     pattern = pairs.with_dummies(pairs.common_centroid({"A": 4, "B": 4}, rows=2))
     group = pairs.build_group(builder, "nfet", pattern, NETS, "VSS", w=3.0, l=1.0)
-    tap = rings.ptap_ring(builder, group.extent, "VSS")
+    tap, = pairs.body_tie(builder, group, "VSS")
     well = rings.ntap_ring(builder, tap.outer, "VDD", fill_well=False)
-    pairs.tie(builder, group, "VSS", tap)
     pairs.pins(builder, group)
-    side = well.metal[0]
-    builder.pin("m1", "VDD", side[0], side[1], side[0] + 1.0, side[3])
+    pairs.ring_pin(builder, well, "VDD")
     for name in ("A", "B"):
         rings.mark(builder, *group.units[name][0], RINGS)
     pairs.cover(builder, well.outer)

@@ -1,6 +1,6 @@
 import sys
 
-from awatile import pairs, rings
+from awatile import pairs
 from awatile.layout import CellBuilder
 
 NETS = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
@@ -10,8 +10,7 @@ def build():
     builder = CellBuilder("nmos_pair_interdigitated")
     pattern = pairs.with_dummies(pairs.interdigitated({"A": 4, "B": 4}))
     group = pairs.build_group(builder, "nfet", pattern, NETS, "VSS", w=2.0, l=1.0)
-    ring = rings.ptap_ring(builder, group.extent, "VSS")
-    pairs.tie(builder, group, "VSS", ring)
+    ring, = pairs.body_tie(builder, group, "VSS")
     pairs.pins(builder, group)
     pairs.cover(builder, ring.outer)
     return builder

@@ -1,6 +1,6 @@
 import sys
 
-from awatile import pairs, rings
+from awatile import pairs
 from awatile.layout import CellBuilder
 
 # reference A is diode-connected, output B carries four times its current
@@ -11,13 +11,9 @@ def build():
     builder = CellBuilder("pmos_mirror")
     pattern = pairs.with_dummies(pairs.common_centroid({"A": 1, "B": 4}, rows=1))
     group = pairs.build_group(builder, "pfet", pattern, NETS, "VDD", w=2.0, l=2.0)
-    well = rings.ntap_ring(builder, group.extent, "VDD", fill_well=True)
-    substrate = rings.ptap_ring(builder, well.outer, "VSS")
-    pairs.tie(builder, group, "VDD", well)
+    outer = pairs.body_tie(builder, group, "VDD")[-1]
     pairs.pins(builder, group)
-    side = substrate.metal[0]
-    builder.pin("m1", "VSS", side[0], side[1], side[0] + 1.0, side[3])
-    pairs.cover(builder, substrate.outer)
+    pairs.cover(builder, outer.outer)
     return builder
 
 
