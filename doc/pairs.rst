@@ -38,7 +38,7 @@ Layout
 - The tracks join metal 3 spines that stand side by side at the left of the group, in the order gates, body, first drain, sources, second drain, body. The body has a spine at both ends, so the two drain spines have the same neighbours. Every track starts at the leftmost spine and runs under all of them, so the two sides have tracks of one length that cross the same spines.
 - A group of PMOS units lies in one n-well that encloses it by 0.34 um.
 
-A width below 0.42 um, a length below 0.5 um or a finger count that is not a whole number of at least one raises ``PairError`` before Magic runs. ``tie(builder, group, net, ring)`` runs the spine of the body net down to a guard ring and drops a via stack onto the ring's metal 1, ``pins`` puts a pin on the upper end of every spine, and ``cover`` draws one thick-oxide marker over the cell.
+A width below 0.42 um, a length below 0.5 um or a finger count that is not a whole number of at least one raises ``PairError`` before Magic runs. ``body_tie(builder, group, body)`` draws the body tie of a group, a p-tap ring for NMOS or a filled n-tap ring inside a p-tap ring (with its own VSS pin) for PMOS, and runs the spine of the body net down to the inner ring with ``tie``, which drops a via stack onto the ring's metal 1. ``ring_pin`` puts a metal 1 pin on a ring, ``pins`` puts a pin on the upper end of every spine, and ``cover`` draws one thick-oxide marker over the cell.
 
 Symmetry of the wiring
 ~~~~~~~~~~~~~~~~~~~~~~
