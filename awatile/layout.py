@@ -1,5 +1,6 @@
 """Placement, wiring, pins and labels on klayout.db for one composite cell."""
 
+from contextlib import contextmanager
 from pathlib import Path
 
 import klayout.db as kdb
@@ -74,6 +75,16 @@ class CellBuilder:
         self.kit = kit
         self.cache = cache
         self.devices = {}
+
+    @contextmanager
+    def drawing(self, cell):
+        """Draw into another cell of the same layout for the length of a with block."""
+        saved = self.top
+        self.top = cell
+        try:
+            yield cell
+        finally:
+            self.top = saved
 
     def layer(self, name, datatype=None):
         number, default = LAYERS[name]
