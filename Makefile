@@ -5,7 +5,10 @@ ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded shielded_route
-GDS = $(PRIMITIVES:%=build/gds/%.gds) build/gds/cdac_array.gds
+LOGIC = inv nand2 dff cgff
+REGISTERS = plain gated
+GDS = $(PRIMITIVES:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) $(REGISTERS:%=build/gds/sar_register_%.gds) \
+	build/gds/cdac_array.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
 LIBRARY = $(wildcard awatile/*.py)
 
@@ -38,6 +41,12 @@ build/gds/%.gds: primitives/%.py $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/$*.py $@
 
 build/gds/cdac_test.gds: primitives/cdac_test.toml
+
+$(LOGIC:%=build/gds/%.gds): build/gds/%.gds: primitives/logic_cell.py $(LIBRARY) $(ENVIRONMENT)
+	$(PYTHON) primitives/logic_cell.py $* $@
+
+$(REGISTERS:%=build/gds/sar_register_%.gds): build/gds/sar_register_%.gds: primitives/sar_register.py $(LIBRARY) $(ENVIRONMENT)
+	$(PYTHON) primitives/sar_register.py $* $@
 
 build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@
