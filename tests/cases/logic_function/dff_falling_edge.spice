@@ -1,0 +1,29 @@
+* transmission-gate D flip-flop with one more inverter ahead of its clock buffer, so that it captures on the falling edge of CK
+* clock buffer ck -> ckn -> ckb -> cki; master transparent while CK is high, slave while CK is low
+.subckt dff D CK Q VDD VSS
+* clock buffer, one stage longer
+XN0 ckn CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP0 ckn CK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN1 ckb ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP1 ckb ckn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN2 cki ckb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP2 cki ckb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+* master: input gate, forward inverter, feedback inverter and feedback gate
+XN3 D ckb m VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP3 D cki m VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN4 mb m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP4 mb m VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN5 mf mb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP5 mf mb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN6 mf cki m VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP6 mf ckb m VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+* slave: input gate, output inverter, feedback inverter and feedback gate
+XN7 mb cki s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP7 mb ckb s VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN8 Q s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP8 Q s VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN9 sf Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP9 sf Q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XN10 sf ckb s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP10 sf cki s VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+.ends

@@ -1,0 +1,5 @@
+* a netlist without the cell under test
+.subckt buffer A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+.ends
