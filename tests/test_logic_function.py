@@ -489,6 +489,15 @@ def test_fails_on_bad_input(tmp_path, cell, file, environment, words):
     assert_fails(run_bench(tmp_path, cell, path, **environment), words)
 
 
+@pytest.mark.parametrize("options, words", [
+    (("--scan-step", "0.007"), "does not end at a lead of 0"),
+    (("--scan-from", "0"), "does not end at a lead of 0"),
+    (("--scan-step", "0.0105"), "whole number of picoseconds"),
+], ids=["step_off_zero", "no_scan", "fraction_of_a_picosecond"])
+def test_fails_on_bad_scan(tmp_path, options, words):
+    assert_fails(run_bench(tmp_path, "dff", SCHEMATIC / "dff.spice", *options), words)
+
+
 def test_unknown_cell_is_refused(tmp_path):
     result = run_bench(tmp_path, "nor2", SCHEMATIC / "inv.spice")
     assert result.returncode != 0
