@@ -116,11 +116,9 @@ def nand2_plan():
                 (("X",), ("A", "B"), ("Y",)))
 
 
-def flip_flop_columns(clock):
-    """The ten columns of the transmission-gate flip-flop clocked from net clock."""
+def latch_columns():
+    """The master and slave latches of the transmission-gate flip-flop, clocked by ckb and cki."""
     return (
-        Column(Device("VSS", clock, "ckb"), Device("VDD", clock, "ckb")),
-        Column(Device("VSS", "ckb", "cki"), Device("VDD", "ckb", "cki")),
         Column(Device("D", "ckb", "m"), Device("D", "cki", "m")),
         Column(Device("VSS", "m", "mb"), Device("VDD", "m", "mb")),
         Column(Device("VSS", "mb", "mf"), Device("VDD", "mb", "mf")),
@@ -133,21 +131,25 @@ def flip_flop_columns(clock):
 
 
 def dff_plan():
+    clock = (
+        Column(Device("VSS", "CK", "ckb"), Device("VDD", "CK", "ckb")),
+        Column(Device("VSS", "ckb", "cki"), Device("VDD", "ckb", "cki")),
+    )
     # ckb has two tracks: n-channel gates reach the lower one and p-channel gates the upper one, with cki
     # between, because the two transmission gates of each latch take the clocks in opposite order
-    return Plan("dff", ("D", "CK", "Q", "VDD", "VSS"), flip_flop_columns("CK"),
+    return Plan("dff", ("D", "CK", "Q", "VDD", "VSS"), clock + latch_columns(),
                 (("ckb",), ("cki",), ("ckb", "Q"), ("CK", "D", "m", "s"), ("mb", "sf"), ("mf",)))
 
 
 def cgff_plan():
-    gate = (
-        Column(Device("VSS", "EN", "x"), Device("VDD", "EN", "gn")),
-        Column(Device("x", "CK", "gn"), Device("VDD", "CK", "gn")),
-        Column(Device("VSS", "gn", "gck"), Device("VDD", "gn", "gck")),
+    # the NAND2 of CK and EN is also the flip-flop's first clock inverter
+    clock = (
+        Column(Device("VSS", "EN", "x"), Device("VDD", "EN", "ckb")),
+        Column(Device("x", "CK", "ckb"), Device("VDD", "CK", "ckb")),
+        Column(Device("VSS", "ckb", "cki"), Device("VDD", "ckb", "cki")),
     )
-    return Plan("cgff", ("D", "CK", "EN", "Q", "VDD", "VSS"), gate + flip_flop_columns("gck"),
-                (("x", "ckb"), ("gn", "cki"), ("EN", "ckb", "Q"), ("CK", "gck", "D", "m", "s"),
-                 ("mb", "sf"), ("mf",)))
+    return Plan("cgff", ("D", "CK", "EN", "Q", "VDD", "VSS"), clock + latch_columns(),
+                (("x", "ckb"), ("cki",), ("ckb", "Q"), ("EN", "CK", "D", "m", "s"), ("mb", "sf"), ("mf",)))
 
 
 PLANS = {"inv": inv_plan, "nand2": nand2_plan, "dff": dff_plan, "cgff": cgff_plan}
