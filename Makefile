@@ -6,7 +6,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded shielded_route
 GDS = $(PRIMITIVES:%=build/gds/%.gds) build/gds/cdac_array.gds
-GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
+REGISTERS = sar_register_plain sar_register_gated
+GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice \
+	$(REGISTERS:%=build/generated/%.spice)
 LIBRARY = $(wildcard awatile/*.py)
 
 .PHONY: all environment test unit signoff signoff-primitives signoff-sar-adc clean
@@ -33,6 +35,10 @@ build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awa
 build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
+
+build/generated/sar_register_%.spice: schematic/sar_register.py $(ENVIRONMENT)
+	@mkdir -p $(dir $@)
+	$(PYTHON) schematic/sar_register.py sar_register_$* $@
 
 build/gds/%.gds: primitives/%.py $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/$*.py $@

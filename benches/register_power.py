@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Supply power and output errors of a 12-bit SAR register at 1 MS/s, run by signoff as a command bench."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+BITS = 12
+CLOCK_PERIOD = 10e-9
+CONVERSION_PERIOD = 1e-6
+RAMP = 0.2e-9
+LOAD = 20e-15
+
+# the sequence register is flushed by 15 cycles with START low before the first conversion
+FIRST_START = 150e-9
+
+# codes of the three conversions; every bit takes both values over the run, and 6 bits change into the second
+CODES = (0b101010101010, 0b110011001100, 0b010101010101)
+MEASURED = 1
+
+# a level between these fractions of VDD is undecided
+LOW = 0.1
+HIGH = 0.9
+
+# largest time step; 50 ps raised the power of the plain register by 0.5%
+TIME_STEP = 1e-9
+DECK = "register_power.sp"
+LOG = "register_power.log"
+DATA = "register_power.data"
+
+# a guard against a hung simulator only; one corner takes about a minute
+TIMEOUT = 1800
+
+DATA_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
+SIMULATOR_ERROR = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|\baborted\b|too small|can't find model",
+                             re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def input_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"environment variable {name} is not set")
+    path = Path(value)
+    if not path.is_file():
+        raise BenchError(f"{name} names {path}, which is not a file")
+    return path
+
+
+def run_folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise BenchError("environment variable SIGNOFF_DIR is not set")
+    path = Path(value)
+    if not path.is_dir():
+        raise BenchError(f"SIGNOFF_DIR names {path}, which is not a folder")
+    return path
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise BenchError("environment variable SIGNOFF_VDD is not set")
+    try:
+        vdd = float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD reads {value!r}, not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {value}, not a positive voltage")
+    return vdd
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(netlist, cell):
+    for line in logical_lines(netlist.read_text(errors="replace")):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
+            continue
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            ports.append(word)
+        return ports
+    raise BenchError(f"no .subckt {cell} in {netlist}")
+
+
+def bit_names():
+    return [f"b{bit}" for bit in reversed(range(BITS))]
+
+
+def port_nodes(ports, cell):
+    known = ["clk", "start", "cmp", *bit_names(), "vdd", "vss"]
+    found = [port.lower() for port in ports]
+    missing = [name.upper() for name in known if name not in found]
+    if missing:
+        raise BenchError(f"cell {cell} has no port {' '.join(missing)} (its ports: {' '.join(ports)})")
+    extra = [port for port in ports if port.lower() not in known]
+    if extra:
+        raise BenchError(f"cell {cell} has ports {' '.join(extra)} that the bench does not drive")
+    return ["0" if port == "vss" else port for port in found]
+
+
+def start_time(conversion):
+    return FIRST_START + conversion * CONVERSION_PERIOD
+
+
+def code_bit(code, bit):
+    return (code >> bit) & 1
+
+
+def start_levels(codes=CODES):
+    levels = [(0.0, 0)]
+    for conversion in range(len(codes)):
+        levels += [(start_time(conversion) - CLOCK_PERIOD / 2, 1), (start_time(conversion) + CLOCK_PERIOD / 2, 0)]
+    return levels
+
+
+def comparator_levels(codes=CODES, bits=BITS):
+    """CMP changes at the falling edge that starts each step and holds its last bit between conversions."""
+    levels, level = [(0.0, 0)], 0
+    for conversion, code in enumerate(codes):
+        for step in range(bits):
+            value = code_bit(code, bits - 1 - step)
+            if value != level:
+                levels.append((start_time(conversion) + step * CLOCK_PERIOD, value))
+                level = value
+    return levels
+
+
+def pwl(levels, vdd):
+    points = [(0.0, levels[0][1] * vdd)]
+    for (_, before), (time, after) in zip(levels, levels[1:]):
+        points += [(time, before * vdd), (time + RAMP, after * vdd)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def power_window():
+    start = start_time(MEASURED) - CLOCK_PERIOD / 2
+    return start, start + CONVERSION_PERIOD
+
+
+def read_time(conversion):
+    """Just before the next START rises."""
+    return start_time(conversion + 1) - CLOCK_PERIOD
+
+
+def stop_time():
+    return read_time(len(CODES) - 1) + CLOCK_PERIOD / 2
+
+
+def level_name(bit, conversion):
+    return f"b{bit}_{conversion + 1}"
+
+
+def write_deck(path, header, netlist, cell, nodes, vdd):
+    high = CLOCK_PERIOD / 2 - RAMP
+    window = power_window()
+    lines = [
+        f"* {cell}: supply power at 1 MS/s with a 100 MHz clock",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        f"xdut {' '.join(nodes)} {cell}",
+        f"vvdd vdd 0 dc {vdd:g}",
+        f"vclk clk 0 pulse(0 {vdd:g} {CLOCK_PERIOD / 2:g} {RAMP:g} {RAMP:g} {high:g} {CLOCK_PERIOD:g})",
+        f"vstart start 0 pwl({pwl(start_levels(), vdd)})",
+        f"vcmp cmp 0 pwl({pwl(comparator_levels(), vdd)})",
+    ]
+    lines += [f"c{name} {name} 0 {LOAD:g}" for name in bit_names()]
+
+    lines += ["", ".options klu", ".control", "set num_threads=1", "set numdgt=10",
+              f"tran {TIME_STEP:g} {stop_time():g}",
+              f"meas tran supply_current avg i(vvdd) from={window[0]:g} to={window[1]:g}",
+              f"let power_uw = -supply_current * {vdd:g} * 1e6"]
+    names = ["power_uw"]
+    for conversion in range(len(CODES)):
+        for bit in reversed(range(BITS)):
+            name = level_name(bit, conversion)
+            lines.append(f"meas tran {name} find v(b{bit}) at={read_time(conversion):g}")
+            names.append(name)
+    lines += [f"print {' '.join(names)} > {DATA}", ".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+
+
+def simulate(deck, log):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on PATH")
+    log.unlink(missing_ok=True)
+    (deck.parent / DATA).unlink(missing_ok=True)
+
+    # the settings that the kit's spinit asks for
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        result = subprocess.run([ngspice, "-b", "-o", str(log), str(deck)], cwd=deck.parent,
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {TIMEOUT} s on {deck}") from None
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck} (log: {log})")
+    check_log(log)
+
+
+def check_log(log):
+    if not log.is_file():
+        raise BenchError(f"ngspice wrote no log {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if SIMULATOR_ERROR.search(line):
+            raise BenchError(f"ngspice reported in {log}: {line.strip()}")
+
+
+def read_data(path):
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no data file {path}")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        match = DATA_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"unreadable line {line.strip()!r} in {path}")
+        name, text = match.groups()
+        if name in values:
+            raise BenchError(f"{name} is written twice in {path}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{name} reads {text!r} in {path}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {text} in {path}")
+        values[name] = value
+
+    expected = ["power_uw"] + [level_name(bit, conversion) for conversion in range(len(CODES))
+                               for bit in reversed(range(BITS))]
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise BenchError(f"{path} lacks {len(missing)} values, the first {missing[0]}")
+    return values
+
+
+def wrong_bits(values, vdd):
+    wrong = []
+    for conversion, code in enumerate(CODES):
+        for bit in reversed(range(BITS)):
+            level = values[level_name(bit, conversion)] / vdd
+            if level >= HIGH:
+                found = 1
+            elif level <= LOW:
+                found = 0
+            else:
+                found = None
+            if found != code_bit(code, bit):
+                wrong.append((conversion, bit, level))
+    return wrong
+
+
+def figures(values, vdd):
+    if values["power_uw"] <= 0:
+        raise BenchError(f"the supply delivers {values['power_uw']} uW, not a positive power")
+    wrong = wrong_bits(values, vdd)
+    lines = [f"power_uw = {values['power_uw']:.6g}", f"errors = {len(wrong)}"]
+    for conversion, bit, level in wrong:
+        lines.append(f"wrong bit: B{bit} of conversion {conversion + 1} (code {CODES[conversion]}) "
+                     f"at {level:.3f} VDD")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise BenchError("usage: register_power.py CELL")
+    cell = argv[1]
+
+    header = input_file("SIGNOFF_HEADER")
+    netlist = input_file("SIGNOFF_NETLIST")
+    folder = run_folder()
+    vdd = supply()
+
+    nodes = port_nodes(subckt_ports(netlist, cell), cell)
+    deck = folder / DECK
+    write_deck(deck, header.resolve(), netlist.resolve(), cell, nodes, vdd)
+    simulate(deck, folder / LOG)
+    return figures(read_data(folder / DATA), vdd)
+
+
+if __name__ == "__main__":
+    try:
+        output = main(sys.argv)
+    except BenchError as error:
+        print(f"register_power: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(output))

@@ -1,0 +1,439 @@
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from studies import pair_offset
+from studies import register_power as study
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "register_power.py"
+CASES = ROOT / "tests" / "cases" / "register_power"
+MODELS = CASES / "models"
+GOOD_DATA = (CASES / "good.data").read_text()
+GOOD_LOG = (CASES / "good_run.out").read_text()
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load(BENCH, "register_power_bench")
+generator = load(ROOT / "schematic" / "sar_register.py", "sar_register")
+
+
+def fake_simulator(folder, data=GOOD_DATA, log=GOOD_LOG, code=0):
+    """An ngspice that writes the given data file and log, as the deck would have it do."""
+    folder.mkdir(exist_ok=True)
+    fake = folder / "ngspice"
+    fake.write_text(f"#!{sys.executable}\n"
+                    "import sys\n"
+                    "log = sys.argv[sys.argv.index('-o') + 1]\n"
+                    f"open(log, 'w').write({log!r})\n"
+                    f"data = {data!r}\n"
+                    "if data is not None:\n"
+                    f"    open({bench.DATA!r}, 'w').write(data)\n"
+                    f"sys.exit({code})\n")
+    fake.chmod(0o755)
+    return str(folder)
+
+
+def run_bench(tmp_path, netlist=CASES / "register_ports.spice", cell="register_case", path=None, **environment):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    env = dict(os.environ, SIGNOFF_HEADER=str(CASES / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(folder), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt",
+               PATH=path or fake_simulator(tmp_path / "bin"))
+    for name, value in environment.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = value
+    return subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values, wrong = {}, []
+    for line in result.stdout.splitlines():
+        if match := FIGURE.match(line):
+            values[match.group(1)] = float(match.group(2))
+        elif line.startswith("wrong bit: "):
+            wrong.append(line)
+        else:
+            pytest.fail(f"unexpected output line {line!r}")
+    return values, wrong
+
+
+def assert_fails(result, words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in result.stderr
+
+
+def with_level(name, volts, data=GOOD_DATA):
+    changed = re.sub(rf"^{name} = \S+$", f"{name} = {volts:.10e}", data, flags=re.MULTILINE)
+    assert changed != data
+    return changed
+
+
+# bench stimulus
+
+def level_at(levels, time):
+    found = levels[0][1]
+    for change, level in levels:
+        if change <= time:
+            found = level
+    return found
+
+
+def test_comparator_gives_each_code_at_its_captures():
+    levels = bench.comparator_levels()
+    for conversion, code in enumerate(bench.CODES):
+        found = 0
+        for step in range(bench.BITS):
+            rising = bench.start_time(conversion) + step * bench.CLOCK_PERIOD + bench.CLOCK_PERIOD / 2
+            found = found << 1 | level_at(levels, rising)
+        assert found == code
+
+
+def test_codes_change_between_conversions():
+    assert len(set(bench.CODES)) == len(bench.CODES) == 3
+    for bit in range(bench.BITS):
+        assert {bench.code_bit(code, bit) for code in bench.CODES} == {0, 1}
+
+
+def test_start_is_high_for_one_period_around_a_falling_edge():
+    levels = bench.start_levels()
+    for conversion in range(len(bench.CODES)):
+        edge = bench.start_time(conversion)
+        assert round(edge / bench.CLOCK_PERIOD, 9).is_integer()
+        assert level_at(levels, edge) == 1
+        assert level_at(levels, edge - bench.CLOCK_PERIOD) == 0
+        assert level_at(levels, edge + bench.CLOCK_PERIOD) == 0
+
+
+def test_power_window_is_one_conversion():
+    start, end = bench.power_window()
+    assert end - start == pytest.approx(bench.CONVERSION_PERIOD)
+    assert start == pytest.approx(bench.start_time(1) - bench.CLOCK_PERIOD / 2)
+
+
+# bench output
+
+def test_good_run(tmp_path):
+    values, wrong = figures(run_bench(tmp_path))
+    assert values == {"power_uw": pytest.approx(250.125), "errors": 0}
+    assert wrong == []
+
+
+def test_deck_stays_in_run_folder(tmp_path):
+    figures(run_bench(tmp_path))
+    deck = (tmp_path / "run" / bench.DECK).read_text()
+    assert "set num_threads=1" in deck
+    assert "xdut clk start cmp b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 register_case" in deck
+    assert deck.count(" 2e-14") == 12
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_one_wrong_bit(tmp_path):
+    values, wrong = figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", with_level("b4_2", 3.3))))
+    assert values["errors"] == 1
+    assert wrong == ["wrong bit: B4 of conversion 2 (code 3276) at 1.000 VDD"]
+
+
+@pytest.mark.parametrize("name, volts, errors", [
+    ("b10_1", 0.32, 0),
+    ("b10_1", 0.34, 1),
+    ("b11_1", 2.98, 0),
+    ("b11_1", 2.96, 1),
+    ("b11_1", 1.65, 1),
+    ("b10_1", 1.65, 1),
+], ids=["low_inside", "low_past", "high_inside", "high_past", "undecided_for_one", "undecided_for_zero"])
+def test_levels_at_each_limit(tmp_path, name, volts, errors):
+    values, _ = figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", with_level(name, volts))))
+    assert values["errors"] == errors
+
+
+def test_errors_add_up(tmp_path):
+    data = with_level("b5_3", 1.2, with_level("b0_1", 3.3))
+    values, wrong = figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data)))
+    assert values["errors"] == 2
+    assert len(wrong) == 2
+
+
+@pytest.mark.parametrize("data, log, code, words", [
+    (None, GOOD_LOG, 0, "wrote no data file"),
+    ("\n".join(GOOD_DATA.splitlines()[:-3]) + "\n", GOOD_LOG, 0, "lacks 3 values, the first b2_3"),
+    (GOOD_DATA.replace("2.5012500000e+02", "2.50125OOOOOe+02"), GOOD_LOG, 0, "not a number"),
+    (GOOD_DATA.replace("2.5012500000e+02", "nan"), GOOD_LOG, 0, "power_uw is nan"),
+    (GOOD_DATA.replace("2.5012500000e+02", "-2.5012500000e+02"), GOOD_LOG, 0, "not a positive power"),
+    (GOOD_DATA + "b0_3 = 0\n", GOOD_LOG, 0, "written twice"),
+    (GOOD_DATA.replace("b9_2 = ", "b9_2 "), GOOD_LOG, 0, "unreadable line"),
+    (GOOD_DATA, GOOD_LOG + "Error: measure  b0_3  :  out of interval\n", 0, "ngspice reported"),
+    (GOOD_DATA, GOOD_LOG.replace("Note: Simulation executed", "doAnalyses: TRAN:  Timestep too small\nNote: Simulation executed"), 0, "Timestep too small"),
+    (GOOD_DATA, GOOD_LOG, 1, "ngspice exited with 1"),
+], ids=["no_data", "truncated", "garbled_number", "nan", "negative_power", "twice", "unparsed", "error_line",
+        "timestep", "exit"])
+def test_bad_run_fails(tmp_path, data, log, code, words):
+    assert_fails(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data, log, code)), words)
+
+
+def test_fails_without_simulator(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert_fails(run_bench(tmp_path, path=str(empty)), "ngspice is not on PATH")
+
+
+@pytest.mark.parametrize("netlist, cell, environment, words", [
+    (CASES / "register_ports.spice", "register_case", {"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST"),
+    (CASES / "register_ports.spice", "register_case", {"SIGNOFF_DIR": None}, "SIGNOFF_DIR"),
+    (CASES / "register_ports.spice", "register_case", {"SIGNOFF_VDD": None}, "SIGNOFF_VDD"),
+    (CASES / "register_ports.spice", "register_case", {"SIGNOFF_VDD": "3.3V"}, "not a number"),
+    (CASES / "register_ports.spice", "register_case", {"SIGNOFF_HEADER": "/absent.spice"}, "SIGNOFF_HEADER"),
+    (CASES / "register_ports.spice", "sar_register_plain", {}, "no .subckt sar_register_plain"),
+    (CASES / "inverter_wire.spice", "count_case", {}, "has no port CLK"),
+], ids=["no_netlist", "no_folder", "no_vdd", "garbled_vdd", "no_header", "other_cell", "missing_ports"])
+def test_bad_input_fails(tmp_path, netlist, cell, environment, words):
+    assert_fails(run_bench(tmp_path, netlist, cell, **environment), words)
+
+
+def test_extra_port_fails(tmp_path):
+    netlist = tmp_path / "extra.spice"
+    netlist.write_text((CASES / "register_ports.spice").read_text().replace("VDD VSS\n", "VDD VSS TEST\n", 1))
+    assert_fails(run_bench(tmp_path, netlist), "ports TEST")
+
+
+# hand count
+
+def inverter_wire():
+    return study.flatten(study.read_subckts([CASES / "inverter_wire.spice"]), "count_case")
+
+
+def test_energy_of_known_capacitances():
+    capacitance = study.net_capacitance(inverter_wire(), study.Kit(MODELS), {})
+
+    # gate: 3.9 e0 / 11.6 nm over 1 um x (1 - 2 x 0.05) um, and 2 x 0.2 fF of overlap
+    gate = 3.9 * study.EPSILON_0 / 1.16e-8 * 1e-6 * 0.9e-6 + 0.4e-15
+    # drain: 1 fF of area and 0.3 fF of sidewall, both graded 0.5 at 1 V, taken over a swing of 3.3 V
+    swing = 2 * (math.sqrt(4.3) - 1) / 3.3
+    drain = 1.3e-15 * swing
+    assert sum(capacitance["a"].values()) == pytest.approx(gate + 2e-15, rel=1e-9)
+    assert sum(capacitance["y"].values()) == pytest.approx(drain + 12e-15, rel=1e-9)
+
+    rows = study.contributions({"a": 4, "y": 6, "vss": 2}, capacitance, vdd=3.3, rate=1e6)
+    energy = (2 * (gate + 2e-15) + 3 * (drain + 12e-15)) * 3.3 ** 2
+    assert sum(row[3] for row in rows) / 1e6 == pytest.approx(energy, rel=1e-9)
+    assert [row[0] for row in rows] == ["y", "a"]
+
+
+def test_load_adds_to_its_net():
+    capacitance = study.net_capacitance(inverter_wire(), study.Kit(MODELS), {"y": 20e-15})
+    assert capacitance["y"]["load"] == pytest.approx(20e-15)
+    with pytest.raises(study.StudyError, match="load net b0"):
+        study.net_capacitance(inverter_wire(), study.Kit(MODELS), {"b0": 20e-15})
+
+
+def test_net_missing_from_netlist_fails():
+    capacitance = study.net_capacitance(inverter_wire(), study.Kit(MODELS), {})
+    with pytest.raises(study.StudyError, match="net z switches"):
+        study.contributions({"a": 4, "z": 2}, capacitance)
+
+
+def test_nets_of_model_and_netlist_must_agree():
+    devices = inverter_wire()
+    logic = study.Netlist(nets={"a", "y", "vdd", "vss"})
+    study.check_nets(devices, logic)
+    with pytest.raises(study.StudyError, match="net z of the logic model"):
+        study.check_nets(devices, study.Netlist(nets={"a", "y", "z"}))
+    with pytest.raises(study.StudyError, match="net y of the netlist"):
+        study.check_nets(devices, study.Netlist(nets={"a"}))
+
+
+def copy_models(tmp_path, old, new):
+    folder = tmp_path / "models" / "continuous"
+    folder.mkdir(parents=True)
+    for path in (MODELS / "continuous").iterdir():
+        (folder / path.name).write_text(path.read_text())
+    fets = folder / "models_fet.spice"
+    text = fets.read_text()
+    assert old in text
+    fets.write_text(text.replace(old, new, 1))
+    return tmp_path / "models"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("cgso = {2E-10/sw_func_tox_hv_ratio}", "cgso = {2E-1O/sw_func_tox_hv_ratio}", "unreadable model parameter cgso"),
+    ("cgso = {2E-10/sw_func_tox_hv_ratio}", "cgso = {2E-10/sw_func_tox_ratio}", "sw_func_tox_ratio is not defined"),
+    ("dlc = 5E-8 dwc = 0", "dwc = 0", "has no dlc"),
+    ("lmin = 2E-6", "lmin = 5E-7", "2 bins"),
+], ids=["garbled", "undefined", "missing", "overlapping_bins"])
+def test_unreadable_model_parameter_fails(tmp_path, old, new, words):
+    kit = study.Kit(copy_models(tmp_path, old, new))
+    with pytest.raises(study.StudyError, match=words):
+        study.net_capacitance(inverter_wire(), kit, {})
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("C0 Y VSS 10f", "C0 Y VSS 10ff", "unreadable capacitance"),
+    ("C0 Y VSS 10f", "C0 Y VSS", "unreadable capacitor"),
+    ("ad=1 pd=4", "ad=1 pd=", "unreadable parameter"),
+    ("X0 Y A VSS VSS", "X0 Y A VSS", "needs four nodes"),
+    ("C1 A Y 2e-15", "R1 A Y 20", "element the count cannot take"),
+    ("X0 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5", "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8", "unknown subcircuit"),
+    (".ends count_case", "", "has no .ends"),
+], ids=["capacitance", "capacitor", "parameter", "nodes", "resistor", "device", "ends"])
+def test_garbled_netlist_fails(tmp_path, old, new, words):
+    text = (CASES / "inverter_wire.spice").read_text()
+    assert old in text
+    path = tmp_path / "garbled.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(study.StudyError, match=words):
+        study.flatten(study.read_subckts([path]), "count_case")
+
+
+@pytest.mark.parametrize("count, simulated, inside", [
+    (70.0, 100.0, True), (69.9, 100.0, False), (130.0, 100.0, True), (130.1, 100.0, False),
+    (200.0, 100.0, False), (50.0, 100.0, False),
+], ids=["low_edge", "low_past", "high_edge", "high_past", "twice", "half"])
+def test_band_of_the_comparison(count, simulated, inside):
+    if inside:
+        assert study.compare(count, simulated) == pytest.approx(count / simulated)
+    else:
+        with pytest.raises(study.StudyError, match="outside"):
+            study.compare(count, simulated)
+
+
+def test_power_read_from_bench_output(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("power_uw = 327.73\nerrors = 0\n")
+    assert study.bench_power(log) == pytest.approx(327.73)
+    log.write_text("errors = 0\n")
+    with pytest.raises(study.StudyError, match="0 power_uw lines"):
+        study.bench_power(log)
+    log.write_text("power_uw = 3x\n")
+    with pytest.raises(study.StudyError, match="reads"):
+        study.bench_power(log)
+
+
+# logic model
+
+TOY_CODES = (0b10, 0b01, 0b11)
+
+
+def toy_counts(tmp_path, variant):
+    path = tmp_path / f"toy_{variant}.spice"
+    path.write_text(generator.netlist(f"sar_register_{variant}", bits=2, name="toy"))
+    files = [study.SCHEMATIC / f"{name}.spice" for name in study.CELL_FILES] + [path]
+    logic = study.flatten(study.read_subckts(files), "toy", study.LEAVES)
+    return study.transitions(logic, bench, codes=TOY_CODES, bits=2)
+
+
+@pytest.mark.parametrize("variant, code_clock", [("plain", 200), ("gated", 2)])
+def test_toy_register_transitions(tmp_path, variant, code_clock):
+    counts = toy_counts(tmp_path, variant)
+    inner = "xb{}_ckb" if variant == "plain" else "xb{}_xf_ckb"
+
+    # 100 cycles of the clock in the conversion, and one for a gated flip-flop
+    assert counts["clk"] == counts["ck"] == counts["ckn"] == 200
+    assert counts["xs0_ckb"] == counts["xs1_cki"] == 200
+    assert counts[inner.format(1)] == counts[inner.format(0)] == code_clock
+    assert counts["s0"] == counts["s1"] == counts["start"] == 2
+
+    # code 10 to 01: both bits change, and CMP rises once for bit 0
+    assert counts["b1"] == counts["b0"] == 1
+    assert counts["cmp"] == 1
+
+
+def test_gated_toy_clocks_only_while_enabled(tmp_path):
+    counts = toy_counts(tmp_path, "gated")
+    assert counts["xb1_gn"] == counts["xb1_gck"] == counts["xb0_gck"] == 2
+
+    # the master of a gated flip-flop follows CMP whenever its clock is off
+    assert counts["xb1_xf_m"] == counts["xb0_xf_m"] == 1
+
+
+def test_logic_model_checks_the_code(tmp_path):
+    path = tmp_path / "toy.spice"
+    path.write_text(generator.netlist("sar_register_gated", bits=2, name="toy").replace("xb0 CMP", "xb0 s0"))
+    files = [study.SCHEMATIC / f"{name}.spice" for name in study.CELL_FILES] + [path]
+    logic = study.flatten(study.read_subckts(files), "toy", study.LEAVES)
+    with pytest.raises(study.StudyError, match="gives code"):
+        study.transitions(logic, bench, codes=TOY_CODES, bits=2)
+
+
+# schematics
+
+@pytest.mark.parametrize("variant, cells", [
+    ("plain", {"inv": 8 + 12, "dff": 24, "nand2": 36}),
+    ("gated", {"inv": 8, "dff": 12, "cgff": 12}),
+])
+def test_register_schematic(variant, cells):
+    text = generator.netlist(f"sar_register_{variant}")
+    assert text.splitlines()[0].startswith(f"* sar_register_{variant}, generated by schematic/sar_register.py")
+    assert " m=" not in text
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("x"):
+            found[line.split()[-1]] = found.get(line.split()[-1], 0) + 1
+    assert found == cells
+
+
+# the kit's models
+
+@pytest.mark.kit
+def test_kit_gate_capacitance():
+    kit = study.Kit(study.kit_models())
+    netlist = study.flatten(study.read_subckts(study.schematic_files("sar_register_gated")), "sar_register_gated")
+    by_model = {device.model: study.gate_capacitance(kit.parameters(device), device) for device in netlist.devices}
+
+    # 0.42 x 0.5 um: 3.9 e0 / 11.6 nm over 0.42 x 0.368 um2, and 0.42 um x 2 x (0.2755 + 0.0449) fF/um
+    assert by_model["sky130_fd_pr__nfet_g5v0d10v5"] == pytest.approx(0.729e-15, rel=2e-3)
+    # 0.84 x 0.5 um: 3.9 e0 / 11.75 nm over 0.84 x 0.41 um2, and 0.84 um x 2 x (0.1942 + 0.0098 + 0.012) fF/um
+    assert by_model["sky130_fd_pr__pfet_g5v0d10v5"] == pytest.approx(1.375e-15, rel=2e-3)
+
+
+@pytest.mark.kit
+def test_kit_hand_counts():
+    plain, _ = study.hand_count("sar_register_plain")
+    gated, _ = study.hand_count("sar_register_gated")
+    assert dict((row[0], row[1]) for row in plain)["xb5_ckb"] == 200
+    assert dict((row[0], row[1]) for row in gated)["xb5_xf_ckb"] == 2
+    assert sum(row[3] for row in gated) < sum(row[3] for row in plain)
+
+
+def schematic_power(tmp_path, cell):
+    header = tmp_path / "header.spice"
+    section = pair_offset.library_section(study.kit_models() / "sky130.lib.spice", "tt")
+    header.write_text("\n".join(["* tt", *section, ".temp 27", ".param vdd=3.3"]) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in study.schematic_files(cell)))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+               SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt")
+    result = subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True,
+                            timeout=900)
+    values, wrong = figures(result)
+    assert values["errors"] == 0, wrong
+    return values["power_uw"]
+
+
+@pytest.mark.kit
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", ["sar_register_plain", "sar_register_gated"])
+def test_hand_count_against_schematic_simulation(tmp_path, cell):
+    simulated = schematic_power(tmp_path, cell)
+    rows, _ = study.hand_count(cell)
+    study.compare(sum(row[3] for row in rows) * 1e6, simulated)
