@@ -9,7 +9,8 @@ LOGIC = inv nand2 dff cgff
 REGISTERS = plain gated
 GDS = $(PRIMITIVES:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) $(REGISTERS:%=build/gds/sar_register_%.gds) \
 	build/gds/cdac_array.gds
-GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice
+GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice \
+	$(REGISTERS:%=build/generated/sar_register_%.spice)
 LIBRARY = $(wildcard awatile/*.py)
 
 .PHONY: all environment test unit signoff signoff-primitives signoff-sar-adc clean
@@ -36,6 +37,10 @@ build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awa
 build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
+
+build/generated/sar_register_%.spice: schematic/sar_register.py $(ENVIRONMENT)
+	@mkdir -p $(dir $@)
+	$(PYTHON) schematic/sar_register.py sar_register_$* $@
 
 build/gds/%.gds: primitives/%.py $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/$*.py $@
