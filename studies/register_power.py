@@ -36,7 +36,8 @@ RAILS = ("vdd", "vss", "0")
 DRIVEN = ("clk", "start", "cmp")
 
 # logic cells of the model and the nets inside them
-LEAVES = {"inv": (), "nand2": ("x",), "dff": ("ckb", "cki", "m", "mb", "mf", "s", "sf")}
+LATCHES = ("ckb", "cki", "m", "mb", "mf", "s", "sf")
+LEAVES = {"inv": (), "nand2": ("x",), "dff": LATCHES, "cgff": ("x",) + LATCHES}
 
 # accepted hand count over simulated power
 BAND = (0.7, 1.3)
@@ -503,6 +504,14 @@ class LogicModel:
                 new[nets["x"]] = 1
         else:
             clock = value[nets["ck"]]
+            if kind == "cgff":
+                # the clock gate is a NAND2 with EN on the lower n-channel device
+                enable = value[nets["en"]]
+                clock &= enable
+                if enable:
+                    new[nets["x"]] = 0
+                elif value[nets["ck"]]:
+                    new[nets["x"]] = 1
             new[nets["ckb"]] = 1 - clock
             new[nets["cki"]] = clock
             new[nets["mb"]] = 1 - value[nets["m"]]
@@ -519,9 +528,9 @@ class LogicModel:
     def latches(self):
         changed = False
         for kind, _, nets in self.cells:
-            if kind != "dff":
+            if kind not in ("dff", "cgff"):
                 continue
-            if self.values[nets["ck"]]:
+            if self.values[nets["cki"]]:
                 target, level = nets["s"], 1 - self.values[nets["m"]]
             else:
                 target, level = nets["m"], self.values[nets["d"]]
@@ -638,7 +647,7 @@ def hand_count(top, netlist_path=None, models=None, bench=None):
 def role(net):
     if net in ("ck", "ckn"):
         return "clock buffer outputs"
-    if re.search(r"_(ckb|cki|gn|gck)$", net) or re.search(r"^xb\d+_xg_x$", net):
+    if re.search(r"_(ckb|cki)$", net) or re.search(r"^xb\d+_x$", net):
         return "clocks inside the flip-flops"
     if re.fullmatch(r"b\d+", net):
         return "outputs with their 20 fF"

@@ -343,7 +343,7 @@ def toy_counts(tmp_path, variant):
 @pytest.mark.parametrize("variant, code_clock", [("plain", 200), ("gated", 2)])
 def test_toy_register_transitions(tmp_path, variant, code_clock):
     counts = toy_counts(tmp_path, variant)
-    inner = "xb{}_ckb" if variant == "plain" else "xb{}_xf_ckb"
+    inner = "xb{}_ckb"
 
     # 100 cycles of the clock in the conversion, and one for a gated flip-flop
     assert counts["clk"] == counts["ck"] == counts["ckn"] == 200
@@ -358,10 +358,10 @@ def test_toy_register_transitions(tmp_path, variant, code_clock):
 
 def test_gated_toy_clocks_only_while_enabled(tmp_path):
     counts = toy_counts(tmp_path, "gated")
-    assert counts["xb1_gn"] == counts["xb1_gck"] == counts["xb0_gck"] == 2
+    assert counts["xb1_ckb"] == counts["xb1_cki"] == counts["xb0_cki"] == 2
 
     # the master of a gated flip-flop follows CMP whenever its clock is off
-    assert counts["xb1_xf_m"] == counts["xb0_xf_m"] == 1
+    assert counts["xb1_m"] == counts["xb0_m"] == 1
 
 
 def test_logic_model_checks_the_code(tmp_path):
@@ -409,7 +409,7 @@ def test_kit_hand_counts():
     plain, _ = study.hand_count("sar_register_plain")
     gated, _ = study.hand_count("sar_register_gated")
     assert dict((row[0], row[1]) for row in plain)["xb5_ckb"] == 200
-    assert dict((row[0], row[1]) for row in gated)["xb5_xf_ckb"] == 2
+    assert dict((row[0], row[1]) for row in gated)["xb5_ckb"] == 2
     assert sum(row[3] for row in gated) < sum(row[3] for row in plain)
 
 
