@@ -42,12 +42,12 @@ Four inverters in parallel drive ``ckn`` from CLK, and four more drive ``ck`` fr
      - 12 ``dff`` (240)
    * - code register
      - 12 ``dff``, 36 ``nand2`` and 12 ``inv`` (408)
-     - 12 ``cgff`` (312)
+     - 12 ``cgff`` (264)
    * - total
      - 664
-     - 568
+     - 520
 
-A ``dff`` has 20 transistors, a ``nand2`` 4, an ``inv`` 2, and a ``cgff`` 26 (a ``dff`` with one ``nand2`` and one ``inv`` on its clock). Every device is L = 0.5 um, with W = 0.42 um for the n-channel and W = 0.84 um for the p-channel devices. The clock gate of the gated register costs 72 transistors over plain flip-flops, the same count as in the reference. Here the plain register's hold multiplexer costs 168, so the gated register is the smaller one.
+A ``dff`` has 20 transistors, a ``nand2`` 4, an ``inv`` 2, and a ``cgff`` 22. The ``cgff`` is a ``dff`` whose first clock inverter is replaced by the NAND2 of CK and EN, so the AND gate of the reference (section 5, six transistors) costs only two transistors more than the flip-flop's own clock inverter. Every device is L = 0.5 um, with W = 0.42 um for the n-channel and W = 0.84 um for the p-channel devices. The clock gates of the gated register cost 24 transistors over plain flip-flops, against 72 in the reference, and the plain register's hold multiplexer costs 168, so the gated register is the smaller one.
 
 Power testbench
 ---------------
@@ -77,10 +77,15 @@ Every bit takes both values over the three conversions, so a stuck output is cau
 
 The rows ``register_plain_errors`` and ``register_gated_errors`` hold ``errors`` to at most 0. No row limits the power. The bench runs ngspice with one thread, the KLU solver and a largest time step of 1 ns. A step of 50 ps raised the power of the plain register by 0.5% at tt.
 
+Layout
+------
+
+Both registers are drawn by ``primitives/sar_register.py`` from the library's cells and extracted by sign-off. The code register and the clock buffer that drives ``ck`` lie in the lower row and the sequence register with the buffer that drives ``ckn`` in the upper row, mirrored so that the rows share the VDD rail. Each bit is a slice of the width of its code cells (17 columns plain, 11 gated), with the sequence flip-flop of the same step above it and a gap after it. Every net is wired on a metal 4 trunk with metal 3 verticals to its pins. Over its wells and rail straps the plain register is 303.4 um by 12.2 um (3,701 um2) and the gated one 199.0 um by 12.2 um (2,427 um2).
+
 Power
 -----
 
-.. list-table:: ``power_uw`` on the schematics
+.. list-table:: ``power_uw`` of the extracted registers
    :header-rows: 1
 
    * - corner
@@ -88,19 +93,21 @@ Power
      - gated (uW)
      - gated over plain
    * - tt
-     - 327.7
-     - 196.0
-     - 0.60
+     - 1082.6
+     - 630.6
+     - 0.58
    * - ss_hot
-     - 344.4
-     - 202.4
+     - 1079.5
+     - 640.8
      - 0.59
    * - ff_cold
-     - 344.2
-     - 206.4
-     - 0.60
+     - 1081.9
+     - 620.5
+     - 0.57
 
-``errors`` is 0 at every corner. These are schematic figures, without wiring and with no drain or source areas, from ``signoff sim signoff/primitives.toml register_plain_power --schematic`` and the same for ``register_gated_power``, at commit 9ba61ce with temporary ``[[cell]]`` entries (``layout = ""``) for the two registers and the four logic cells. With the three corners of a bench running side by side, one corner took 45 s to 71 s on one core, and 50 s to 91 s while both benches ran together. The benches set ``minutes`` to 3 (plain) and 2 (gated).
+``errors`` is 0 at every corner. The figures are from ``signoff run signoff/primitives.toml`` at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. The run took 2 min 25 s on eight cores, and one corner of a register bench about 1.5 minutes of one core. The benches set ``minutes`` to 3 (plain) and 2 (gated).
+
+On the schematics, without wiring and with no drain or source areas, the same benches gave 327.7 and 196.0 uW at tt (``signoff sim ... --schematic`` at commit 9ba61ce, before the ``cgff`` lost its separate inverter). Extraction triples the power because the wiring of the clock nets is larger than their gates. Inside a flip-flop, ``ckb`` has 8.8 fF of wiring against 6.3 fF of gates, and the trunks of ``ck`` and ``ckn``, which run the length of the register, carry 55 to 77 fF each.
 
 Hand count
 ----------
@@ -116,9 +123,9 @@ The capacitance of a net is the sum of the following parts:
 - junction, cjs x AD + cjsws x (PD - W) + cjswgs x W for every drain on the net and the same for every source, each part multiplied by its charge over a reverse bias from 0 to VDD divided by its zero-bias capacitance times VDD (0.73 for the n-channel area term), with the drain taking the source's parameters as BSIM4 does when the model gives none,
 - the bench's 20 fF on each output.
 
-The parameters are read from the bin of ``nhv_model`` and ``phv_model`` in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`` that holds the device, with the kit's expressions evaluated from ``models_global.spice`` and ``parameters_fet_tt.spice``. Temperature coefficients are not applied. On the schematic AD, AS, PD and PS are zero, as the kit's subcircuit has them by default, so only the gate-edge term of a junction is counted, as in the simulation. A gate of the n-channel device is 0.729 fF and one of the p-channel device 1.375 fF.
+The parameters are read from the bin of ``nhv_model`` and ``phv_model`` in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`` that holds the device, with the kit's expressions evaluated from ``models_global.spice`` and ``parameters_fet_tt.spice``. Temperature coefficients are not applied. A gate of the n-channel device is 0.729 fF and one of the p-channel device 1.375 fF.
 
-.. list-table:: Hand count at tt against the testbench, schematic
+.. list-table:: Hand count at tt against the testbench, extracted netlists of commit 042ca7c
    :header-rows: 1
 
    * - register
@@ -127,17 +134,17 @@ The parameters are read from the bin of ``nhv_model`` and ``phv_model`` in ``$PD
      - ratio
      - clock nets in the count
    * - plain
-     - 348.6
-     - 327.7
-     - 1.064
+     - 935.3
+     - 1082.6
+     - 0.864
      - 99%
    * - gated
-     - 211.3
-     - 196.0
-     - 1.078
+     - 561.7
+     - 630.6
+     - 0.891
      - 98%
 
-The count is within 8% of the simulation for both registers. The largest nets are ``ckn`` (34.1 fF, 37.1 uW) and ``ck`` (25.7 fF, 27.9 uW), then ``ckb`` (6.4 fF, 7.0 uW) and ``cki`` (4.3 fF, 4.7 uW) of every flip-flop that is clocked in every cycle. ``tests/test_register_power.py`` holds the count to 0.7 to 1.3 times the simulated power at tt, a band that the left-out terms cannot leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow because it simulates each register for about a minute.
+The count lies 11% to 14% below the simulation, which the short-circuit current of the slow clock edges and the coupling capacitors to switching neighbours (counted as if the neighbour were still) can explain. The largest nets are ``ck`` and ``ckn`` (82 to 105 fF, 89 to 114 uW each), then ``ckb`` (15.6 fF, 17 uW) and ``cki`` of every flip-flop that is clocked in every cycle. ``tests/test_register_power.py`` extracts the gated register, runs its bench at tt and holds the count to 0.7 to 1.3 times the simulated power, a band that the left-out terms do not leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow (about 100 s). The plain register was compared once, by the command above with ``--bench-log`` on the sign-off run's log, and is not part of the tests.
 
 Comparison with the reference
 -----------------------------
@@ -147,7 +154,7 @@ Comparison with the reference
 
    * - quantity
      - reference, Table 3
-     - this study, tt, schematic
+     - this study, tt, extracted
    * - process
      - 180 nm CMOS
      - SKY130, 5 V devices at L = 0.5 um
@@ -159,17 +166,22 @@ Comparison with the reference
      - 100 MHz, 1 MS/s
    * - power without clock gating
      - 54 uW
-     - 327.7 uW
+     - 1082.6 uW
    * - power with clock gating
      - 736.1 nW
-     - 196.0 uW
+     - 630.6 uW
    * - reduction
      - 73 times
-     - 1.67 times (40%)
+     - 1.72 times (42%)
    * - transistors added by the clock gate
      - 72
-     - 72 over plain flip-flops, and 96 fewer than the plain register with its hold multiplexer
+     - 24 over plain flip-flops, and 144 fewer than the plain register with its hold multiplexer
 
-Clock gating removes the clock of the 12 code flip-flops in all but one cycle of each conversion, which saves 132 uW at tt. The hand count shows why the saving stops there. The clock buffer and the 12 sequence flip-flops are clocked in every cycle in both registers and take 205 of the 211 uW of the gated register, so no gating of the code register alone can approach the reduction of the reference.
+Clock gating removes the clock of the 12 code flip-flops in all but one cycle of each conversion, which saves 452 uW at tt. The hand count shows why the saving stops there. The clock buffer and the 12 sequence flip-flops are clocked in every cycle in both registers, and the clock nets, nearly all of them theirs, take 549 of the 562 uW of the gated register's count, so no gating of the code register alone can approach the reduction of the reference.
 
-The reference's figures cannot be checked against these. Its process, supply and clock differ, and it does not give the stimulus, the data, the load or whether its clock buffer and sequence register are inside the measured power (section 6 says only that external loads are excluded). A reduction of 73 times is more than removing the clock of 12 of 24 flip-flops can give, so its gated register presumably gates or leaves out more than its code register. This study does not show how the savings change with layout, which the extracted figures will include, nor with the number of idle cycles between conversions, which is fixed at 88 here.
+The reference's figures cannot be checked against these. Its process, supply and clock differ, and it does not give the stimulus, the data, the load or whether its clock buffer and sequence register are inside the measured power (section 6 says only that external loads are excluded). A reduction of 73 times is more than removing the clock of 12 of 24 flip-flops can give, so its gated register presumably gates or leaves out more than its code register. This study does not show how the saving changes with the number of idle cycles between conversions, which is fixed at 88 here.
+
+Consequence for the converter
+-----------------------------
+
+In the converter the register is clocked by the ready signal of the comparator, about 13 times a conversion instead of 100. At the 6.3 pJ a cycle of the extracted gated register (630.6 uW at 100 MHz), its clocking alone takes about 82 uW at 1 MS/s, against 55 uW for the SAR logic, the clock loop and the clock generator together in the power budget (architecture, section Power at 1 MS/s). The sequence register and the two long clock trunks are where the energy goes, so ``sar_logic`` must gate the sequence register as well (a sequence flip-flop needs its clock only while its own step or the one before it is high) or shorten the clock trunks. This is finding AW-9 of the review table, and the row ``awatile:cell:sar_logic`` stays open until ``convert.power_uw`` shows it.

@@ -1,6 +1,57 @@
 3.3 V logic cells
 =================
 
+The converter's logic runs at 3.3 V, which the 1.8 V standard cells of the kit cannot take, so ``awatile.logic`` draws its own cells in ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``. Every transistor has L = 0.5 um, the n-channel devices W = 0.42 um and the p-channel devices W = 0.84 um. A stronger driver is several cells in parallel, each written out in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - function
+     - transistors
+     - width (um)
+   * - ``inv``
+     - A Y VDD VSS
+     - Y = not A
+     - 2
+     - 1.45
+   * - ``nand2``
+     - A B Y VDD VSS
+     - Y = not (A and B), A on the n-channel device at VSS
+     - 4
+     - 2.90
+   * - ``dff``
+     - D CK Q VDD VSS
+     - transmission-gate D flip-flop, rising edge
+     - 20
+     - 14.50
+   * - ``cgff``
+     - D CK EN Q VDD VSS
+     - ``dff`` clocked by CK and EN
+     - 22
+     - 15.95
+
+The flip-flop buffers its clock into ckb and cki. The master latch passes D while CK is low and holds it through an inverter and a feedback transmission gate while CK is high, and the slave does the reverse, so Q takes D at the rising edge. The clock-gated flip-flop is the same flip-flop with a NAND2 of CK and EN in place of its first clock inverter, so its ckb is low only while both are high. EN must change only while CK is low, otherwise the gated clock can carry a short pulse. With EN low the flip-flop sees no edge and holds Q. The schematics of record are ``schematic/inv.spice``, ``nand2.spice``, ``dff.spice`` and ``cgff.spice``.
+
+Cell layout
+-----------
+
+A cell is a row of columns at a pitch of 1.45 um, the width of one kit device. Each column holds an n-channel device below a routing channel and a p-channel device above it, and either may be left out. The devices are drawn by Magic with their gate contacts facing the channel and without a gate via, so their source and drain strips can run past the gate contact in metal 1.
+
+- Nets cross the channel on horizontal metal 2 tracks, six to a cell at a pitch of 0.48 um. A source or drain strip runs in metal 1 to the track of its net, and a gate in metal 1 from a contact on its poly pad. Where the n-channel and the p-channel terminal of a slot are on one net, one bar crosses the whole channel and has a via on every track of that net.
+- Where they are on two nets, the n-channel terminal must reach a lower track than the p-channel one. The transmission gates of the two latches take ckb and cki in opposite order, so ckb has two tracks, one below cki for the n-channel gates and one above it for the p-channel gates, joined by the full bars of ckb's own driver.
+- Sources on a rail run in metal 1 to the VSS rail at the bottom edge or the VDD rail at the top edge. Rails are 0.48 um wide and centred on the cell edge. A p-tap under VSS and an n-tap under VDD are contacted at the same places in every column, so two rows that share a rail put their contacts on top of each other.
+- One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where the n-tap stops 0.165 um inside them. One thick-oxide layer covers the cell. Every cell is 5.60 um high, so cells abut in rows.
+- Each port has a metal 2 track of at least 0.9 um, lengthened into free space on its row up to 2 um, where a via from above can land.
+
+A cell is described by a ``Plan``: its ports, its columns (the n-channel and p-channel device of each, as left terminal, gate and right terminal) and the nets of each track row from the bottom up. ``draw`` refuses a plan whose tracks cannot be wired: a net without a track, an n-channel terminal that would have to cross a p-channel one in the same slot, tracks of one net that no bar joins, a device on the wrong rail, or a port without room for its pin.
+
+Rows and wiring
+---------------
+
+``place_rows`` places rows of cells and gaps of whole columns, every second row mirrored so that rows share a rail. A gap gets the rails, taps and wells of a cell. ``route`` wires the placed cells above them. Every net has one horizontal metal 4 trunk, put on the free lane nearest to its pins, and every pin a metal 3 vertical from its track to the trunk. Verticals are placed from left to right, each as far left as its pin and the verticals already placed allow, and keep 0.7 um between centres where their heights overlap. A net that finds no lane or a pin that finds no room raises ``LogicError``. The cells inside use no metal 3 or 4, so the wiring above them is free.
+
 Function benches
 ----------------
 
@@ -74,10 +125,10 @@ Rows
      - at most 1.0 ns
      - The decision must settle at the flip-flop within the 10 ns comparison budget, and 1 ns keeps the setup to a tenth of it.
 
-Schematic figures
-~~~~~~~~~~~~~~~~~
+Figures
+~~~~~~~
 
-The figures below are schematic figures, not extracted ones. They were made by ``signoff sim signoff/primitives.toml BENCH --schematic --corner CORNER`` for each bench and corner at commit 56767af (2026-12-22), with ``[[cell]]`` entries for the four cells added to the working copy. Every run gave ``errors`` 0.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0.
 
 .. list-table::
    :header-rows: 1
@@ -87,37 +138,37 @@ The figures below are schematic figures, not extracted ones. They were made by `
      - ss_hot
      - ff_cold
    * - ``inv`` ``delay_ns``
-     - 0.321
-     - 0.380
-     - 0.266
+     - 0.352
+     - 0.418
+     - 0.290
    * - ``nand2`` ``delay_ns``
-     - 0.441
-     - 0.577
-     - 0.340
+     - 0.511
+     - 0.673
+     - 0.391
    * - ``dff`` ``clk_q_rise_ns``
-     - 0.595
-     - 0.727
-     - 0.476
+     - 1.075
+     - 1.345
+     - 0.848
    * - ``dff`` ``clk_q_fall_ns``
-     - 0.513
-     - 0.643
-     - 0.408
+     - 0.872
+     - 1.109
+     - 0.684
    * - ``dff`` ``setup_rise_ns``
      - 0
      - 0
      - 0
    * - ``dff`` ``setup_fall_ns``
-     - 0.03
-     - 0.03
-     - 0.03
+     - 0.08
+     - 0.10
+     - 0.06
    * - ``cgff`` ``clk_q_rise_ns``
-     - 0.747
-     - 0.919
-     - 0.597
+     - 1.281
+     - 1.630
+     - 0.994
    * - ``cgff`` ``clk_q_fall_ns``
-     - 0.666
-     - 0.836
-     - 0.526
+     - 1.070
+     - 1.382
+     - 0.825
    * - ``cgff`` ``setup_rise_ns``
      - 0
      - 0
@@ -127,7 +178,9 @@ The figures below are schematic figures, not extracted ones. They were made by `
      - 0
      - 0
 
-A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two inverters behind CK, and in ``cgff`` the NAND2 and the inverter of the clock gate come before them, so the master closes after CK's 50% point. A negative setup is not measured.
+Extraction adds about 0.5 ns to the clock-to-output delays, because the clock nets inside a flip-flop carry more wiring than gates (``ckb`` 8.4 fF of wiring in the extracted ``dff``). The worst row is ``cgff_clk_q``, 1.63 ns at ss_hot against its 2.0 ns. An earlier ``cgff`` with a separate NAND2 and inverter ahead of a whole ``dff`` gave 1.77 ns there. On the schematics, without wiring, the same benches gave 0.73 ns (``dff``) and 0.92 ns (that earlier ``cgff``) at ss_hot (``signoff sim ... --schematic`` at commit 56767af).
+
+A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two gates behind CK (the first of them the NAND2 in ``cgff``), so the master closes after CK's 50% point. A negative setup is not measured, and the hold time that this delay implies is not measured either.
 
 One run of a corner took 0.85 s to 1.12 s for a gate, 8.8 s to 10.4 s for ``dff`` and 11.6 s to 13.7 s for ``cgff`` (wall time of ``signoff sim``, almost all of it in ngspice, over the runs of that day). The ``minutes`` of each bench are twice the longest of these, rounded up.
 

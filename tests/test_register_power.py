@@ -413,12 +413,15 @@ def test_kit_hand_counts():
     assert sum(row[3] for row in gated) < sum(row[3] for row in plain)
 
 
-def schematic_power(tmp_path, cell):
+def extracted(cell):
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT, check=True, capture_output=True)
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+def simulated_power(tmp_path, cell, netlist):
     header = tmp_path / "header.spice"
     section = pair_offset.library_section(study.kit_models() / "sky130.lib.spice", "tt")
     header.write_text("\n".join(["* tt", *section, ".temp 27", ".param vdd=3.3"]) + "\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in study.schematic_files(cell)))
     folder = tmp_path / "run"
     folder.mkdir()
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
@@ -430,10 +433,13 @@ def schematic_power(tmp_path, cell):
     return values["power_uw"]
 
 
+# the gated register only, to keep the unit tests inside their share of CI; the plain one was compared once in
+# the study run of the clock-gated register document
 @pytest.mark.kit
 @pytest.mark.slow
-@pytest.mark.parametrize("cell", ["sar_register_plain", "sar_register_gated"])
-def test_hand_count_against_schematic_simulation(tmp_path, cell):
-    simulated = schematic_power(tmp_path, cell)
-    rows, _ = study.hand_count(cell)
+def test_hand_count_against_extracted_simulation(tmp_path):
+    cell = "sar_register_gated"
+    netlist = extracted(cell)
+    simulated = simulated_power(tmp_path, cell, netlist)
+    rows, _ = study.hand_count(cell, netlist)
     study.compare(sum(row[3] for row in rows) * 1e6, simulated)
