@@ -40,6 +40,9 @@ LONG_LEAD = 3750
 ENABLE_LEAD = 1500
 SCAN_FROM = 1500
 SCAN_STEP = 10
+HOLD_FROM = 600
+HOLD_STEP = 10
+HOLDS = ("hold_rise", "hold_fall")
 SLOWER = 1.1
 
 HIGH = 0.9
@@ -158,7 +161,7 @@ def scan_leads(start=SCAN_FROM, step=SCAN_STEP):
     return list(range(start, -1, -step))
 
 
-def flop_plan(cell, leads):
+def flop_plan(cell, leads, lags=()):
     plan = [Capture(d, LONG_LEAD, "function") for d in FUNCTION_D]
     if cell == "cgff":
         plan += [Capture(d, LONG_LEAD, "disabled", enable=0) for d in DISABLED_D]
@@ -166,6 +169,11 @@ def flop_plan(cell, leads):
     for lead in leads:
         plan += [Capture(0, LONG_LEAD, "safe"), Capture(1, lead, "rise"),
                  Capture(1, LONG_LEAD, "safe"), Capture(0, lead, "fall")]
+
+    # hold blocks: D changes a lag after the edge, which must still take the old value
+    for lag in lags:
+        plan += [Capture(0, LONG_LEAD, "safe"), Capture(1, -lag, "hold_rise"),
+                 Capture(1, LONG_LEAD, "safe"), Capture(0, -lag, "hold_fall")]
     return plan
 
 
@@ -198,7 +206,8 @@ def flop_changes(plan):
 def flop_expected(plan):
     expected, held = [], None
     for capture in plan:
-        held = capture.d if capture.enable else held
+        if capture.enable and capture.kind not in HOLDS:
+            held = capture.d
         expected.append(held)
     return expected
 
@@ -418,12 +427,12 @@ def capture_passes(wave, index, rising, reference, vdd):
     return crossing is not None and logic_level(wave.at(read), vdd) == int(rising)
 
 
-def least_lead(leads, passes):
+def least_lead(leads, passes, what="lead"):
     """The lead before the first failure of a scan from the longest lead down."""
     if not leads or len(leads) != len(passes):
         raise BenchError("the setup scan has no captures")
     if not passes[0]:
-        raise BenchError(f"the capture fails at the longest lead of the scan, {nanoseconds(leads[0])} ns")
+        raise BenchError(f"the capture fails at the longest {what} of the scan, {nanoseconds(leads[0])} ns")
     least = leads[0]
     for lead, passed in zip(leads, passes):
         if not passed:
@@ -432,11 +441,11 @@ def least_lead(leads, passes):
     return least
 
 
-def flop_figures(wave, plan, leads, vdd):
+def flop_figures(wave, plan, leads, vdd, lags=()):
     expected = flop_expected(plan)
     errors, decided = 0, 0
     for index, capture in enumerate(plan):
-        if capture.kind in ("rise", "fall"):
+        if capture.kind in ("rise", "fall") + HOLDS:
             continue
         level = logic_level(wave.at(read_time(index)), vdd)
         decided += level is not None
@@ -472,12 +481,24 @@ def flop_figures(wave, plan, leads, vdd):
             passes[capture.kind].append(capture_passes(wave, index, rising, reference[capture.kind], vdd))
     setup = {direction: least_lead(leads, passes[direction]) for direction in passes}
 
+    held = {"hold_rise": [], "hold_fall": []}
+    for index, capture in enumerate(plan):
+        if capture.kind in held:
+            held[capture.kind].append(stays_at(wave, 1 - capture.d, edge_time(index), read_time(index), vdd))
+    hold = {kind: least_lead(lags, held[kind], "lag") for kind in held} if lags else None
+
     figures["clk_q_ns"] = nanoseconds(max(reference.values()))
     figures["clk_q_rise_ns"] = nanoseconds(reference["rise"])
     figures["clk_q_fall_ns"] = nanoseconds(reference["fall"])
     figures["setup_ns"] = nanoseconds(max(setup.values()))
     figures["setup_rise_ns"] = nanoseconds(setup["rise"])
     figures["setup_fall_ns"] = nanoseconds(setup["fall"])
+    if hold:
+        figures["hold_ns"] = nanoseconds(max(hold.values()))
+        figures["hold_rise_ns"] = nanoseconds(hold["hold_rise"])
+        figures["hold_fall_ns"] = nanoseconds(hold["hold_fall"])
+        fastest = min(delay for found in delays.values() for delay in found)
+        figures["hold_margin_ns"] = nanoseconds(fastest - max(hold.values()))
     return figures
 
 
@@ -512,6 +533,10 @@ def arguments(argv):
                         help="longest lead of D before CK of the setup scan, in ns")
     parser.add_argument("--scan-step", type=picoseconds, default=SCAN_STEP,
                         help="step of the lead in the setup scan, in ns")
+    parser.add_argument("--hold-from", type=picoseconds, default=HOLD_FROM,
+                        help="longest lag of D after CK of the hold scan, in ns")
+    parser.add_argument("--hold-step", type=picoseconds, default=HOLD_STEP,
+                        help="step of the lag in the hold scan, in ns")
     return parser.parse_args(argv[1:])
 
 
@@ -531,7 +556,8 @@ def main(argv):
         stop = STATE * len(tour)
     else:
         leads = scan_leads(options.scan_from, options.scan_step)
-        plan = flop_plan(cell, leads)
+        lags = scan_leads(options.hold_from, options.hold_step)
+        plan = flop_plan(cell, leads, lags)
         changes = flop_changes(plan)
         stop = flop_stop(plan)
 
@@ -545,7 +571,7 @@ def main(argv):
     if cell in LOGIC:
         figures = combinational_figures(wave, cell, tour, vdd)
     else:
-        figures = flop_figures(wave, plan, leads, vdd)
+        figures = flop_figures(wave, plan, leads, vdd, lags)
     return figures
 
 

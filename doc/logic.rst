@@ -73,6 +73,8 @@ CK has a period of 5 ns and is high for half of it. The bench first captures a f
 
 The setup scan comes last, with EN high in ``cgff``. It is made of blocks of four cycles, in which D is 0 well ahead of the first edge, rises at a lead L before the second, stays 1 at the third and falls at the same lead L before the fourth. L starts at 1.5 ns and steps down by 10 ps to 0. A capture at lead L passes if Q crosses half VDD in the new direction within 1.1 times the ``clk_q_rise_ns`` or ``clk_q_fall_ns`` of the same direction and reads the new value before the next edge. For each direction of D, the setup is the least lead before the first failure. A cell that passes at a lead of 0 is given a setup of 0, because the scan does not go below it. ``setup_rise_ns`` (rising D), ``setup_fall_ns`` (falling D) and their maximum ``setup_ns`` are printed. The captures with D held in the scan are read like those of the fixed sequence.
 
+The hold scan follows, in blocks of four cycles in which D changes a lag H after the second edge (rising) and after the fourth (falling), so that the edge must still take the old value and the next edge the new one. H starts at 0.6 ns and steps down by 10 ps to 0. A lag passes if Q stays at its old logic level from the edge to the read before the next edge. ``hold_rise_ns`` and ``hold_fall_ns`` are the least lags before the first failure, and ``hold_ns`` the larger. ``hold_margin_ns`` is the least delay from CK to Q over the captures of the fixed sequence less ``hold_ns``, which is what a flip-flop that takes the output of another on the same clock, as in the sequence register, has left. A leak counts only in these figures, because the next edge takes the leaked value anyway.
+
 The timing figures are measured only when ``errors`` is 0. A wrong cell prints ``errors`` alone, so its timing rows find no figure and fail as well.
 
 Failures of the bench
@@ -101,6 +103,12 @@ Figures
    * - ``setup_ns``, ``setup_rise_ns``, ``setup_fall_ns``
      - ``dff``, ``cgff``
      - least lead of D before CK, worst of both directions, rising D, falling D
+   * - ``hold_ns``, ``hold_rise_ns``, ``hold_fall_ns``
+     - ``dff``, ``cgff``
+     - least lag of D after CK that Q never follows, worst of both directions, rising D, falling D
+   * - ``hold_margin_ns``
+     - ``dff``, ``cgff``
+     - least delay from CK to Q less ``hold_ns``
 
 Rows
 ~~~~
@@ -124,11 +132,15 @@ Rows
      - ``setup_ns``
      - at most 1.0 ns
      - The decision must settle at the flip-flop within the 10 ns comparison budget, and 1 ns keeps the setup to a tenth of it.
+   * - ``dff_hold_margin``, ``cgff_hold_margin``
+     - ``hold_margin_ns``
+     - at least 0.1 ns
+     - A sequence flip-flop takes the output of the one before it, which changes one clock-to-output delay after the same edge, and 0.1 ns is left for skew along the clock trunk.
 
 Figures
 ~~~~~~~
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold figures were added afterwards and come from ``signoff sim signoff/primitives.toml dff_function`` and ``cgff_function`` on the same extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -177,14 +189,30 @@ The figures below are from ``signoff run signoff/primitives.toml`` on the extrac
      - 0
      - 0
      - 0
+   * - ``dff`` ``hold_ns`` (rising, falling D)
+     - 0.15, 0
+     - 0.19, 0
+     - 0.12, 0
+   * - ``dff`` ``hold_margin_ns``
+     - 0.722
+     - 0.919
+     - 0.564
+   * - ``cgff`` ``hold_ns`` (rising, falling D)
+     - 0.33, 0.08
+     - 0.43, 0.10
+     - 0.25, 0.06
+   * - ``cgff`` ``hold_margin_ns``
+     - 0.740
+     - 0.950
+     - 0.575
 
 Extraction adds about 0.5 ns to the clock-to-output delays, because the clock nets inside a flip-flop carry more wiring than gates (``ckb`` 8.4 fF of wiring in the extracted ``dff``). The worst row is ``cgff_clk_q``, 1.63 ns at ss_hot against its 2.0 ns. An earlier ``cgff`` with a separate NAND2 and inverter ahead of a whole ``dff`` gave 1.77 ns there. On the schematics, without wiring, the same benches gave 0.73 ns (``dff``) and 0.92 ns (that earlier ``cgff``) at ss_hot (``signoff sim ... --schematic`` at commit 56767af).
 
-A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two gates behind CK (the first of them the NAND2 in ``cgff``), so the master closes after CK's 50% point. A negative setup is not measured, and the hold time that this delay implies is not measured either.
+A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two gates behind CK (the first of them the NAND2 in ``cgff``), so the master closes after CK's 50% point. A negative setup is not measured. The same delay gives the flip-flops their hold time, which the ``cgff`` has longer because its NAND2 pulls ``ckb`` down through two devices in series.
 
-One run of a corner took 0.85 s to 1.12 s for a gate, 8.8 s to 10.4 s for ``dff`` and 11.6 s to 13.7 s for ``cgff`` (wall time of ``signoff sim``, almost all of it in ngspice, over the runs of that day). The ``minutes`` of each bench are twice the longest of these, rounded up.
+One run of a corner took 0.85 s to 1.12 s for a gate (on the schematics). With the hold scan, ``signoff sim`` of the three corners of ``dff_function`` or ``cgff_function`` side by side took 15 s of wall time on the extracted cells. The ``minutes`` of the flip-flop benches are 0.5, about twice that.
 
 Tests
 ~~~~~
 
-``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with a scan in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled cases.
+``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with setup and hold scans in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled cases.

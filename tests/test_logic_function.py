@@ -23,7 +23,7 @@ sys.modules["logic_function"] = bench
 specification.loader.exec_module(bench)
 
 # a coarse setup scan keeps the flip-flop runs to a few seconds
-COARSE = ("--scan-step", "0.1")
+COARSE = ("--scan-step", "0.1", "--hold-step", "0.1")
 
 
 def run_bench(tmp_path, cell, netlist, *options, header=None, init=None, **environment):
@@ -111,12 +111,18 @@ def gate_output(cell, rise, fall, wrong=None):
     return ramps(initial + events, bench.STATE * len(tour)), tour
 
 
-def flop_output(plan, respond):
+def flop_output(plan, respond, hold=(0, 0)):
     """Q of an ideal flip-flop: respond(capture, rising) gives the delay in ps of a capture whose D changed
-    at capture.lead before the edge, or None when it is missed."""
+    at capture.lead before the edge, or None when it is missed. A D that changes less than hold (rising,
+    falling) after an edge goes through at that edge."""
     events, level = [], 0
     for index, capture in enumerate(plan):
         if not capture.enable or capture.d == level:
+            continue
+        if capture.kind in bench.HOLDS:
+            if -capture.lead < hold[0 if capture.d else 1]:
+                events.append((bench.edge_time(index) - capture.lead + 300, capture.d))
+                level = capture.d
             continue
         changed = index > 0 and capture.d != plan[index - 1].d
         delay = respond(capture, capture.d == 1) if changed else respond(None, capture.d == 1)
@@ -139,10 +145,11 @@ def with_setup(rise_setup, fall_setup, rise=600, fall=500):
     return respond
 
 
-def flop(respond, cell="dff", leads=None):
+def flop(respond, cell="dff", leads=None, lags=None, hold=(0, 0)):
     leads = leads if leads is not None else bench.scan_leads(1500, 100)
-    plan = bench.flop_plan(cell, leads)
-    return bench.flop_figures(flop_output(plan, respond), plan, leads, VDD)
+    lags = lags if lags is not None else bench.scan_leads(600, 100)
+    plan = bench.flop_plan(cell, leads, lags)
+    return bench.flop_figures(flop_output(plan, respond, hold), plan, leads, VDD, lags)
 
 
 # gates on synthetic waveforms
@@ -273,6 +280,42 @@ def test_lead_zero_pass_prints_zero():
 def test_longest_lead_failure_fails():
     with pytest.raises(bench.BenchError, match="longest lead"):
         flop(with_setup(1600, 100))
+
+
+@pytest.mark.parametrize("rise_hold, fall_hold", [(205, 105), (105, 205)])
+def test_hold_is_worst_of_the_two_edges(rise_hold, fall_hold):
+    # a D that changes less than the hold after the edge leaks through; the scan finds the least safe lag
+    found = flop(steady(600, 500), lags=bench.scan_leads(600, 10), hold=(rise_hold, fall_hold))
+    assert found["hold_rise_ns"] == pytest.approx((rise_hold + 5) // 10 * 10 / 1000)
+    assert found["hold_fall_ns"] == pytest.approx((fall_hold + 5) // 10 * 10 / 1000)
+    assert found["hold_ns"] == pytest.approx(0.21)
+    assert found["hold_margin_ns"] == pytest.approx(0.5 - 0.21)
+
+
+@pytest.mark.parametrize("hold, inside", [(390, True), (410, False)])
+def test_hold_margin_just_inside_and_past_the_row(hold, inside):
+    # fastest clock-to-output 500 ps, row at least 0.1 ns
+    found = flop(steady(600, 500), lags=bench.scan_leads(600, 10), hold=(hold, 0))
+    assert found["hold_ns"] == pytest.approx(hold / 1000)
+    assert (found["hold_margin_ns"] >= 0.1) is inside
+
+
+def test_lag_zero_pass_prints_zero_hold():
+    found = flop(steady(600, 500))
+    assert found["hold_ns"] == 0
+    assert "hold_ns = 0" in bench.figure_lines(found)
+    assert found["hold_margin_ns"] == pytest.approx(0.5)
+
+
+def test_longest_lag_failure_fails():
+    with pytest.raises(bench.BenchError, match="longest lag"):
+        flop(steady(600, 500), hold=(700, 0))
+
+
+def test_hold_leak_does_not_count_as_an_error():
+    # the leaked value is the one that the next edge captures anyway, so only the hold figure shows it
+    found = flop(steady(600, 500), lags=bench.scan_leads(600, 10), hold=(300, 300))
+    assert found["errors"] == 0
 
 
 @pytest.mark.parametrize("leads, passes, least", [
@@ -523,8 +566,10 @@ def test_flip_flops_of_record(tmp_path, kit, cell, cells):
     assert 0.2 < found["clk_q_ns"] < 2.0
     assert found["clk_q_ns"] == max(found["clk_q_rise_ns"], found["clk_q_fall_ns"])
     assert 0 <= found["setup_ns"] <= 0.2
+    assert 0 <= found["hold_ns"] < found["clk_q_ns"]
+    assert found["hold_margin_ns"] > 0
     assert set(found) == {"errors", "clk_q_ns", "clk_q_rise_ns", "clk_q_fall_ns", "setup_ns", "setup_rise_ns",
-                          "setup_fall_ns"}
+                          "setup_fall_ns", "hold_ns", "hold_rise_ns", "hold_fall_ns", "hold_margin_ns"}
 
 
 @pytest.mark.kit
@@ -548,7 +593,8 @@ def test_late_data_gives_setup_above_zero(tmp_path, kit):
     # D reaches the master through two long-channel inverters; a full scan gives 0.35 ns for a rising D and
     # 0.40 ns for a falling D
     netlist = CASES / "dff_late_data.spice"
-    found = figures(run_bench(tmp_path, "dff", netlist, "--scan-from", "0.6", "--scan-step", "0.01", **kit))
+    found = figures(run_bench(tmp_path, "dff", netlist, "--scan-from", "0.6", "--scan-step", "0.01", "--hold-step", "0.1",
+                              **kit))
     assert found["errors"] == 0
     assert found["setup_rise_ns"] == pytest.approx(0.35, abs=0.02)
     assert found["setup_fall_ns"] == pytest.approx(0.40, abs=0.02)
