@@ -198,3 +198,18 @@ Found while building
      - dynamic offset of the comparator's preamplifier and latch 1
      - Every second row is mirrored with its track order reversed, the source track lies between the drains, the body has a spine at both ends, and every track runs under all spines. The couplings now agree within 0.12 fF. A single row stays asymmetric, so pairs whose dynamic matching matters are drawn in two rows.
      - ``tests/test_pairs.py`` (every coupling of the two-row cells against its mirror image within 5% or 0.1 fF, and the totals within 1%). The figures are in the transistor pairs document.
+   * - AW-7
+     - The two transmission gates of each latch of the flip-flop take ckb and cki in opposite order. With one channel track for each net, one column needs the n-channel gate's track (ckb) below the p-channel gate's track (cki) and another needs the reverse, so no track order wires the cell without crossing gate wires.
+     - the flip-flops cannot be drawn
+     - ckb has two tracks, one below cki for the n-channel gates and one above it for the p-channel gates, joined by the full-height bars of ckb's own driver. The generator refuses any plan whose n-channel terminal would reach a track above the p-channel terminal of its slot, and any net whose tracks no bar joins.
+     - ``tests/test_logic.py`` (the order case, the unjoined split net, the split of ckb) and DRC and LVS of ``dff``, ``cgff`` and both registers in the primitives sign-off.
+   * - AW-8
+     - The first registers put the tap contacts of each cell at positions of its own, so two rows that share the VDD rail put the contacts of different cells too close together. The KLayout deck found 624 licon and 576 mcon spacing errors on the shared rail of the gated register.
+     - DRC of every multi-row logic block
+     - Tap contacts sit at fixed places in every column of 1.45 um, and every cell and gap is a whole number of columns, so shared contacts fall on top of each other. The n-tap implant spans the whole cell.
+     - ``tests/test_logic.py`` (contacts of a NAND2 over an inverter and a gap) and DRC of both registers.
+   * - AW-9
+     - The clock-gated register study gives 630.6 uW for the extracted gated register at 100 MHz (tt), 6.3 pJ a clock, nearly all of it in the clock buffer, the two clock trunks and the 12 sequence flip-flops, which are clocked in every cycle. Clocked by the comparator's ready signal, about 13 times a conversion, the register alone would take about 82 uW, against 55 uW for the SAR logic, the clock loop and the clock generator in the power budget (section Power at 1 MS/s).
+     - ``power`` margin (135 uW budgeted against 200 uW)
+     - None yet, because ``sar_logic`` is not built. It must clock each sequence flip-flop only while its own step or the one before it is high, or shorten the clock trunks, and the row ``awatile:cell:sar_logic`` names the figure.
+     - Planned: ``convert.power_uw`` of the converter. The study's figures and hand count are in the clock-gated register document.
