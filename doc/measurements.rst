@@ -62,7 +62,7 @@ Against the budget
      - measured (core-minutes)
    * - unit tests and build from source
      - 4
-     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and about 3.5 with the logic cells and the register study (460 tests in 149 s, of which about 100 s are the extracted gated register's hand-count test, commit 748561e)
+     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and about 3.7 with the logic cells and the register study, taken as what is left of the whole CI run's core time after the two sign-off runs (460 tests in 149 s of wall time, of which about 100 s are the extracted gated register's hand-count test, commit 748561e)
    * - primitives sign-off
      - 8
      - 0.13, 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030), and 12.2 with the logic cells and both study registers (commit 042ca7c, before the hold scan, which adds about 0.5)
