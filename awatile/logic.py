@@ -223,6 +223,21 @@ def verticals(plan):
             if n_net is not None and p_net is not None and min(rows[n_net]) >= max(rows[p_net]):
                 raise LogicError(f"{plan.name}: column {index} {slot}: the track of {n_net} must lie below "
                                  f"that of {p_net}")
+
+    # via pads clear the bar of the next slot but not its pad, so a gate and a terminal of one column never
+    # take a via on the same row, even on one net (a diode, for example)
+    vias = {}
+    for index, slot, net, _, connected in wires:
+        vias.setdefault((index, slot), set()).update((net, row) for row in connected)
+    for (index, slot), taken in vias.items():
+        if slot != "gate":
+            continue
+        for side in ("left", "right"):
+            shared = taken & vias.get((index, side), set())
+            if shared:
+                net, row = min(shared)
+                raise LogicError(f"{plan.name}: column {index} has vias of {net} on its gate and its {side} "
+                                 f"terminal on track row {row}, closer than metal 1 allows")
     return wires
 
 

@@ -45,7 +45,7 @@ A cell is a row of columns at a pitch of 1.45 um, the width of one kit device. E
 - One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where the n-tap stops 0.165 um inside them. One thick-oxide layer covers the cell. Every cell is 5.60 um high, so cells abut in rows.
 - Each port has a metal 2 track of at least 0.9 um, lengthened into free space on its row up to 2 um, where a via from above can land.
 
-A cell is described by a ``Plan``: its ports, its columns (the n-channel and p-channel device of each, as left terminal, gate and right terminal) and the nets of each track row from the bottom up. ``draw`` refuses a plan whose tracks cannot be wired: a net without a track, an n-channel terminal that would have to cross a p-channel one in the same slot, tracks of one net that no bar joins, a device on the wrong rail, or a port without room for its pin.
+A cell is described by a ``Plan``: its ports, its columns (the n-channel and p-channel device of each, as left terminal, gate and right terminal) and the nets of each track row from the bottom up. ``draw`` refuses a plan whose tracks cannot be wired: a net without a track, an n-channel terminal that would have to cross a p-channel one in the same slot, tracks of one net that no bar joins, a gate and a terminal beside it with vias on the same track row (their metal 1 pads would be 0.135 um apart), a device on the wrong rail, or a port without room for its pin.
 
 Rows and wiring
 ---------------

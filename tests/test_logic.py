@@ -78,6 +78,18 @@ def test_split_net_left_unjoined_is_refused():
         logic.check_connected(plan, wires)
 
 
+@pytest.mark.parametrize("column, side", [
+    (C(D("VSS", "A", "A"), None), "right"),
+    (C(None, D("A", "A", "VDD")), "left"),
+])
+def test_gate_and_terminal_via_on_one_row_are_refused(column, side):
+    # a diode, whose gate and drain take their vias on the one track of their net: the pads would stand
+    # 0.135 um apart on metal 1
+    plan = logic.Plan("diode", ("A",), (column,), (("A",),))
+    with pytest.raises(logic.LogicError, match=f"vias of A on its gate and its {side} terminal on track row 0"):
+        logic.verticals(plan)
+
+
 def test_too_many_rows_are_refused():
     plan = logic.inv_plan()
     plan.rows = tuple((f"n{index}",) for index in range(logic.TRACKS + 1))
