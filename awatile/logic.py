@@ -6,6 +6,7 @@ metal 1 on the cell's bottom (VSS) and top (VDD) edges with their taps beneath, 
 same height, so cells abut in rows.
 """
 
+import math
 from dataclasses import dataclass, field
 
 from awatile.layout import snap
@@ -608,7 +609,8 @@ def route(builder, nets, lanes, ports=()):
             middle = (top + bottom) / 2
             bottom, top = middle - VERTICAL_LENGTH / 2, middle + VERTICAL_LENGTH / 2
         reach = (bottom - VERTICAL_CLEARANCE + VERTICAL_WIDTH / 2, top + VERTICAL_CLEARANCE - VERTICAL_WIDTH / 2)
-        count = int(round((high - low) / STEP))
+        # whole steps only, so that no via lands past the end of its window
+        count = int(math.floor((high - low) / STEP + 1e-9))
         for x in (snap(low + index * STEP) for index in range(count + 1)):
             clash = any(abs(x - other_x) < VERTICAL_PITCH and reach[0] < other_reach[1] and other_reach[0] < reach[1]
                         for _, other_x, other_reach, _, _ in verticals)

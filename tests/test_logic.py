@@ -221,6 +221,22 @@ def test_route_without_room_for_a_vertical_fails():
         logic.route(builder, nets, [6.0, 7.0])
 
 
+@pytest.mark.parametrize("high, fits", [(1.075, False), (1.125, True)])
+def test_route_keeps_every_via_inside_its_window(high, fits):
+    # the vertical of a sits at 0.185 um, so that of b must go to 0.885 um or further, in a window of b that
+    # ends at 0.89 or 0.94 um and is not a whole number of steps long
+    builder = CellBuilder("wires")
+    nets = {"a": [(1.0, 0.0, 1.0)], "b": [(2.0, 0.37, high)]}
+    if not fits:
+        with pytest.raises(logic.LogicError, match="no room for a vertical to the pin of b"):
+            logic.route(builder, nets, [6.0, 6.7])
+        return
+    logic.route(builder, nets, [6.0, 6.7])
+    centres = sorted(polygon.bbox().center().x * builder.layout.dbu for polygon in region(builder, "via2").each())
+    assert centres == pytest.approx([0.185, 0.905])
+    assert centres[-1] <= high - logic.VIA2_REACH + 1e-9
+
+
 def test_route_refuses_a_port_without_pins():
     builder = CellBuilder("wires")
     with pytest.raises(logic.LogicError, match="port c reaches no pin"):
