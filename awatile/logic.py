@@ -540,6 +540,10 @@ def place_rows(builder, cells, rows):
                 missing = [port for port in geometry.pins if port not in nets]
                 if missing:
                     raise LogicError(f"instance {instance} leaves port {', '.join(missing)} unconnected")
+                unknown = [port for port in nets if port not in geometry.pins]
+                if unknown:
+                    raise LogicError(f"instance {instance} connects {', '.join(unknown)}, which cell {name} has "
+                                     f"no signal port for")
                 width = geometry.width
                 placed.append(Placed(instance, name, x, row, dict(nets)))
             builder.place(layout_cell, x, row_y(row, 0.0), mirror=row % 2 == 1)

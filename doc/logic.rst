@@ -50,7 +50,7 @@ A cell is described by a ``Plan``: its ports, its columns (the n-channel and p-c
 Rows and wiring
 ---------------
 
-``place_rows`` places rows of cells and gaps of whole columns, every second row mirrored so that rows share a rail. A gap gets the rails, taps and wells of a cell. ``route`` wires the placed cells above them. Every net has one horizontal metal 4 trunk, put on the free lane nearest to its pins, and every pin a metal 3 vertical from its track to the trunk. Verticals are placed from left to right in steps of 0.05 um, each as far left as its pin and the verticals already placed allow, and every via lies inside its pin track. Two verticals whose ends come closer than 0.32 um in height keep 0.7 um between centres. A net that finds no lane or a pin that finds no room raises ``LogicError``. The cells inside use no metal 3 or 4, so the wiring above them is free.
+``place_rows`` places rows of cells and gaps of whole columns, every second row mirrored so that rows share a rail. A gap gets the rails, taps and wells of a cell. ``route`` wires the placed cells above them. Every net has one horizontal metal 4 trunk, put on the free lane nearest to its pins, and every pin a metal 3 vertical from its track to the trunk. Verticals are placed from left to right in steps of 0.05 um, each as far left as its pin and the verticals already placed allow, and every via lies inside its pin track. Two verticals whose ends come closer than 0.32 um in height keep 0.7 um between centres. A net that finds no lane, a pin that finds no room and an instance that names a port its cell does not have raise ``LogicError``. The cells inside use no metal 3 or 4, so the wiring above them is free.
 
 Function benches
 ----------------

@@ -188,6 +188,7 @@ def test_instance_with_an_open_port_is_refused():
 @pytest.mark.parametrize("entry, message", [
     (("x1", "nor2", {}), "not in the library"),
     (0, "at least one column"),
+    (("x1", "inv", {"A": "a", "Y": "b", "Z": "c"}), "connects Z, which cell inv has no signal port for"),
 ])
 def test_bad_row_entries_are_refused(entry, message):
     builder = CellBuilder("bad")
