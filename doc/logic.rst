@@ -215,4 +215,4 @@ One run of a corner took 0.85 s to 1.12 s for a gate (on the schematics). With t
 Tests
 ~~~~~
 
-``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with setup and hold scans in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The hold scan is tested on synthetic waveforms as well, with two unequal holds in both orders, a margin just inside and just past its row, a pass at a lag of 0 and a failure at the longest lag. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled cases.
+``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with setup and hold scans in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The hold scan is tested on synthetic waveforms as well, with two unequal holds in both orders, the least clock-to-output delay taken from either direction and from either of two unequal captures, a margin just inside and just past its row, a pass at a lag of 0 and a failure at the longest lag. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled cases.

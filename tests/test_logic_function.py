@@ -222,6 +222,34 @@ def test_clk_q_is_worst_of_rise_and_fall(rise, fall):
     assert found["clk_q_ns"] == pytest.approx(0.6)
 
 
+def first_and_rest(first, rest, fall=500):
+    """The first rising capture of the fixed sequence takes first ps, every later one rest ps."""
+    seen = []
+
+    def respond(capture, rising):
+        if not rising:
+            return fall
+        if capture is not None and capture.kind == "function":
+            seen.append(capture)
+            return first if len(seen) == 1 else rest
+        return 600
+    return respond
+
+
+@pytest.mark.parametrize("first, rest", [(450, 600), (600, 450)])
+def test_clk_q_is_worst_and_hold_margin_least_of_unequal_captures(first, rest):
+    found = flop(first_and_rest(first, rest), lags=bench.scan_leads(600, 10), hold=(200, 0))
+    assert found["errors"] == 0
+    assert found["clk_q_rise_ns"] == pytest.approx(0.6)
+    assert found["hold_margin_ns"] == pytest.approx(0.45 - 0.2)
+
+
+@pytest.mark.parametrize("rise, fall", [(500, 600), (600, 500)])
+def test_hold_margin_takes_the_faster_direction(rise, fall):
+    found = flop(steady(rise, fall), lags=bench.scan_leads(600, 10), hold=(200, 0))
+    assert found["hold_margin_ns"] == pytest.approx(0.5 - 0.2)
+
+
 @pytest.mark.parametrize("delay, inside", [(1990, True), (2010, False)])
 def test_clk_q_just_inside_and_past_the_row(delay, inside):
     found = flop(steady(delay, 500))
