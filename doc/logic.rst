@@ -71,16 +71,16 @@ CK has a period of 5 ns and is high for half of it. The bench first captures a f
 
 ``cgff`` then runs 10 cycles with EN low, in which D alternates between the two values. EN falls 1.5 ns before the first of these edges and rises 1.5 ns before the edge that follows them, while CK is low. From the fall of EN to the read before the first edge with EN high again, Q must stay at its logic level, and every cycle in which it leaves the level counts as one error. Three captures with EN high follow, the first of which changes Q.
 
-The setup scan comes last, with EN high in ``cgff``. It is made of blocks of four cycles, in which D is 0 well ahead of the first edge, rises at a lead L before the second, stays 1 at the third and falls at the same lead L before the fourth. L starts at 1.5 ns and steps down by 10 ps to 0. A capture at lead L passes if Q crosses half VDD in the new direction within 1.1 times the ``clk_q_rise_ns`` or ``clk_q_fall_ns`` of the same direction and reads the new value before the next edge. For each direction of D, the setup is the least lead before the first failure. A cell that passes at a lead of 0 is given a setup of 0, because the scan does not go below it. ``setup_rise_ns`` (rising D), ``setup_fall_ns`` (falling D) and their maximum ``setup_ns`` are printed. The captures with D held in the scan are read like those of the fixed sequence.
+The setup scan follows, with EN high in ``cgff``. It is made of blocks of four cycles, in which D is 0 well ahead of the first edge, rises at a lead L before the second, stays 1 at the third and falls at the same lead L before the fourth. L starts at 1.5 ns and steps down by 10 ps to 0. A capture at lead L passes if Q crosses half VDD in the new direction within 1.1 times the ``clk_q_rise_ns`` or ``clk_q_fall_ns`` of the same direction and reads the new value before the next edge. For each direction of D, the setup is the least lead before the first failure. A cell that passes at a lead of 0 is given a setup of 0, because the scan does not go below it. ``setup_rise_ns`` (rising D), ``setup_fall_ns`` (falling D) and their maximum ``setup_ns`` are printed. The captures with D held in the scan are read like those of the fixed sequence.
 
-The hold scan follows, in blocks of four cycles in which D changes a lag H after the second edge (rising) and after the fourth (falling), so that the edge must still take the old value and the next edge the new one. H starts at 0.6 ns and steps down by 10 ps to 0. A lag passes if Q stays at its old logic level from the edge to the read before the next edge. ``hold_rise_ns`` and ``hold_fall_ns`` are the least lags before the first failure, and ``hold_ns`` the larger. ``hold_margin_ns`` is the least delay from CK to Q over the captures of the fixed sequence less ``hold_ns``, which is what a flip-flop that takes the output of another on the same clock, as in the sequence register, has left. A leak counts only in these figures, because the next edge takes the leaked value anyway.
+The hold scan follows, in blocks of four cycles in which D changes a lag H after the second edge (rising) and after the fourth (falling), so that the edge must still take the old value and the next edge the new one. H starts at 0.6 ns and steps down by 10 ps to 0. A lag passes if Q stays at its old logic level from the edge to the read before the next edge. ``hold_rise_ns`` and ``hold_fall_ns`` are the least lags before the first failure, and ``hold_ns`` the larger. A cell that passes at a lag of 0 is given a hold of 0, so a negative hold never adds to ``hold_margin_ns``. ``hold_margin_ns`` is the least delay from CK to Q over the captures of the fixed sequence less ``hold_ns``, which is what a flip-flop that takes the output of another on the same clock, as in the sequence register, has left. A leak counts only in these figures, because the next edge takes the leaked value anyway.
 
 The timing figures are measured only when ``errors`` is 0. A wrong cell prints ``errors`` alone, so its timing rows find no figure and fail as well.
 
 Failures of the bench
 ~~~~~~~~~~~~~~~~~~~~~
 
-The bench exits with an error, and prints no figure, when a variable of sign-off is missing, when ngspice is absent, exits with an error or writes an error line to its log, when the data file is missing, short, off its time grid or holds a field that is not a number, when the ``.subckt`` is missing or its ports are not exactly those of the cell, when the output never reaches a logic level at any read, when a delay cannot be measured in a cell without errors, or when a capture at the longest lead of the scan fails.
+The bench exits with an error, and prints no figure, when a variable of sign-off is missing, when ngspice is absent, exits with an error or writes an error line to its log, when the data file is missing, short, off its time grid or holds a field that is not a number, when the ``.subckt`` is missing or its ports are not exactly those of the cell, when the output never reaches a logic level at any read, when a delay cannot be measured in a cell without errors, or when a capture at the longest lead of the setup scan or the longest lag of the hold scan fails.
 
 Figures
 ~~~~~~~
@@ -137,7 +137,7 @@ Rows
      - at least 0.1 ns
      - A sequence flip-flop takes the output of the one before it, which changes one clock-to-output delay after the same edge, and 0.1 ns is left for skew along the clock trunk.
 
-Figures
+Results
 ~~~~~~~
 
 The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold figures were added afterwards and come from ``signoff sim signoff/primitives.toml dff_function`` and ``cgff_function`` on the same extracted cells.
