@@ -47,7 +47,7 @@ Four inverters in parallel drive ``ckn`` from CLK, and four more drive ``ck`` fr
      - 664
      - 520
 
-A ``dff`` has 20 transistors, a ``nand2`` 4, an ``inv`` 2, and a ``cgff`` 22. The ``cgff`` is a ``dff`` whose first clock inverter is replaced by the NAND2 of CK and EN, so the AND gate of the reference (section 5, six transistors) costs only two transistors more than the flip-flop's own clock inverter. Every device is L = 0.5 um, with W = 0.42 um for the n-channel and W = 0.84 um for the p-channel devices. The clock gates of the gated register cost 24 transistors over plain flip-flops, against 72 in the reference, and the plain register's hold multiplexer costs 168, so the gated register is the smaller one.
+A ``dff`` has 20 transistors, a ``nand2`` 4, an ``inv`` 2, and a ``cgff`` 22. The ``cgff`` is a ``dff`` whose first clock inverter is replaced by the NAND2 of CK and EN, so the AND gate of the reference (six transistors, section 6) costs only two transistors more than the flip-flop's own clock inverter. Every device is L = 0.5 um, with W = 0.42 um for the n-channel and W = 0.84 um for the p-channel devices. The clock gates of the gated register cost 24 transistors over plain flip-flops, against 72 in the reference, and the plain register's hold multiplexer costs 168, so the gated register is the smaller one.
 
 Power testbench
 ---------------
