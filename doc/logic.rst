@@ -140,7 +140,7 @@ Rows
 Results
 ~~~~~~~
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold figures were added afterwards and come from ``signoff sim signoff/primitives.toml dff_function`` and ``cgff_function`` on the same extracted cells.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold figures were added afterwards and come from ``signoff sim signoff/primitives.toml dff_function cgff_function`` on the extracted cells at commit 748561e, which gave every other figure of the table again.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The figures below are from ``signoff run signoff/primitives.toml`` on the extrac
      - 0.950
      - 0.575
 
-Extraction adds about 0.5 ns to the clock-to-output delays, because the clock nets inside a flip-flop carry more wiring than gates (``ckb`` 8.4 fF of wiring in the extracted ``dff``). The worst row is ``cgff_clk_q``, 1.63 ns at ss_hot against its 2.0 ns. An earlier ``cgff`` with a separate NAND2 and inverter ahead of a whole ``dff`` gave 1.77 ns there. On the schematics, without wiring, the same benches gave 0.73 ns (``dff``) and 0.92 ns (that earlier ``cgff``) at ss_hot (``signoff sim ... --schematic`` at commit 56767af).
+Extraction adds 0.4 ns (ff_cold) to 0.6 ns (ss_hot) to the clock-to-output delay of the ``dff``, because the clock nets inside a flip-flop carry more wiring than gates (``ckb`` 8.4 fF of wiring in the extracted ``dff``). The worst row is ``cgff_clk_q``, 1.63 ns at ss_hot against its 2.0 ns. An earlier ``cgff`` with a separate NAND2 and inverter ahead of a whole ``dff`` gave 1.77 ns there (``signoff sim signoff/primitives.toml cgff_function --corner ss_hot`` at commit 14c24e1). On the schematics, without wiring, the same benches gave 0.73 ns (``dff``) and 0.92 ns (that earlier ``cgff``) at ss_hot (``signoff sim ... --schematic`` at commit 56767af).
 
 A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two gates behind CK (the first of them the NAND2 in ``cgff``), so the master closes after CK's 50% point. A negative setup is not measured. The same delay gives the flip-flops their hold time, which the ``cgff`` has longer because its NAND2 pulls ``ckb`` down through two devices in series.
 
