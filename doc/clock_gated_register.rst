@@ -26,7 +26,7 @@ Arrangement
 
 Four inverters in parallel drive ``ckn`` from CLK, and four more drive ``ck`` from ``ckn``. The sequence flip-flops ``xs0`` to ``xs11`` are clocked by ``ckn``, so they shift on the falling edge of CLK. ``xs0`` takes START and each next one the previous output, and step ``sK`` is high for the one CLK period in which bit B(11-K) is decided. The code flip-flops ``xb11`` to ``xb0`` are clocked by ``ck``. In the plain register the D input of ``xbN`` is ``dN`` = NAND(``loadN``, ``holdN``), with ``loadN`` = NAND(``sK``, CMP) and ``holdN`` = NAND(NOT ``sK``, BN), so the flip-flop loads CMP during its step and its own output otherwise. In the gated register ``xbN`` is a ``cgff`` with D = CMP, CK = ``ck`` and EN = ``sK``.
 
-``sK`` changes just after CLK falls, while ``ck`` is low, so the gated clock of a ``cgff`` cannot glitch. CMP changes at the falling edges of CLK and is captured at the next rising edge.
+``sK`` changes one clock-to-output delay of a sequence flip-flop after ``ckn`` rises, and ``ck`` falls one inverter delay after ``ckn`` rises, so the EN of a ``cgff`` rises while ``ck`` is low. The margin is small. The bench decks of the gated register from ``signoff sim signoff/primitives.toml register_gated_power`` at commit 748561e were run again to write ``ck``, ``s0`` to ``s11`` and the ``ckb`` of every code flip-flop over the measured conversion. Every ``sK`` left 0.1 VDD between 0.06 ns (ff_cold) and 0.11 ns (ss_hot) after ``ck`` had fallen through 0.1 VDD, with ``ck`` at 0.22 V or less. A falling ``sK`` starts while ``ck`` is still falling, which only moves ``ckb`` up sooner. At every corner the ``ckb`` of each code flip-flop fell once in the conversion and did not go below 0.9 VDD at any other time. CMP changes at the falling edges of CLK and is captured at the next rising edge.
 
 .. list-table:: Cells and transistors
    :header-rows: 1
