@@ -26,7 +26,7 @@ MEASURED = 1
 LOW = 0.1
 HIGH = 0.9
 
-# largest time step; 50 ps raised the power of the plain register by 0.5%
+# largest time step; 50 ps gives 1.7% less power on the extracted plain register at tt
 TIME_STEP = 1e-9
 DECK = "register_power.sp"
 LOG = "register_power.log"

@@ -75,7 +75,7 @@ Every bit takes both values over the three conversions, so a stuck output is cau
 - ``power_uw``, the mean of VDD times the current of the VDD source from the START rise of conversion 2 (1145 ns) to that of conversion 3 (2145 ns). The charge that the ideal sources deliver to CLK, START and CMP is not counted.
 - ``errors``, the number of the 36 outputs that do not equal the bit of their code 5 ns before the next START rises (at the end of the run for conversion 3). A level between 0.1 and 0.9 VDD is undecided and counts as an error.
 
-The rows ``register_plain_errors`` and ``register_gated_errors`` hold ``errors`` to at most 0. No row limits the power. The bench runs ngspice with one thread, the KLU solver and a largest time step of 1 ns. A step of 50 ps raised the power of the plain register by 0.5% at tt.
+The rows ``register_plain_errors`` and ``register_gated_errors`` hold ``errors`` to at most 0. No row limits the power. The bench runs ngspice with one thread, the KLU solver and a largest time step of 1 ns. With a largest step of 50 ps the extracted plain register gave 1064.0 uW at tt, 1.7% below the 1082.6 uW of the 1 ns step (the bench deck of ``signoff sim signoff/primitives.toml register_plain_power`` at commit 748561e, run again with the step changed).
 
 Layout
 ------
