@@ -204,7 +204,7 @@ Found while building
      - ckb has two tracks, one below cki for the n-channel gates and one above it for the p-channel gates, joined by the full-height bars of ckb's own driver. The generator refuses any plan whose n-channel terminal would reach a track above the p-channel terminal of its slot, and any net whose tracks no bar joins.
      - ``tests/test_logic.py`` (the order case, the unjoined split net, the split of ckb) and DRC and LVS of ``dff``, ``cgff`` and both registers in the primitives sign-off.
    * - AW-8
-     - The first registers put the tap contacts of each cell at positions of its own, so two rows that share the VDD rail put the contacts of different cells too close together. The KLayout deck found 624 licon and 576 mcon spacing errors on the shared rail of the gated register.
+     - The first registers put the tap contacts of each cell at positions of its own, so two rows that share the VDD rail put the contacts of different cells too close together. The KLayout deck of the sign-off found licon and mcon spacing errors on the shared rail of the gated register, in a version that was never committed, so no run of the repository gives their count.
      - DRC of every multi-row logic block
      - Tap contacts sit at fixed places in every column of 1.45 um, and every cell and gap is a whole number of columns, so shared contacts fall on top of each other. The n-tap implant spans the whole cell.
      - ``tests/test_logic.py`` (contacts of a NAND2 over an inverter and a gap) and DRC of both registers.
