@@ -27,7 +27,8 @@ GROUND = "VSS"
 # every time below is in picoseconds
 STEP = 10
 
-# largest step of the simulator; 50 ps keeps the delays within 5 ps of a run in 2 ps steps at a sixth of its time
+# largest step of the simulator; on the extracted dff at tt, 50 ps puts the clock-to-output delays within 2 ps
+# of those with 2 ps steps, which ngspice cannot carry to the end of the run (timestep too small)
 MAX_STEP = 50
 RAMP = 200
 STATE = 5000
