@@ -140,7 +140,7 @@ Rows
 Results
 ~~~~~~~
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold figures were added afterwards and come from ``signoff sim signoff/primitives.toml dff_function cgff_function`` on the extracted cells at commit 748561e, which gave every other figure of the table again.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted cells at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. Every run gave ``errors`` 0. The hold rows came later. ``signoff run signoff/primitives.toml`` at commit 7f6ffc9 ended SIGNOFF PASS with them and gave every figure of the table, the hold figures included.
 
 .. list-table::
    :header-rows: 1
