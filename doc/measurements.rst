@@ -62,15 +62,15 @@ Against the budget
      - measured (core-minutes)
    * - unit tests and build from source
      - 4
-     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and about 3.7 with the logic cells and the register study, taken as what is left of the whole CI run's core time after the two sign-off runs (460 tests in 149 s of wall time, of which about 100 s are the extracted gated register's hand-count test, commit 748561e)
+     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and 2.6 for the unit tests alone with the logic cells and the register study (469 tests, 158.5 s of core time, about 100 s of it the extracted gated register's hand-count test, commit 4e43f69)
    * - primitives sign-off
      - 8
-     - 0.13, 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030), and 12.2 with the logic cells and both study registers (commit 042ca7c, before the hold scan, which adds about 0.5)
+     - 0.13, 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030), and 11.2 with the logic cells and both study registers (2 min 20 s of wall time, commit 7f6ffc9)
    * - DRC, LVS and extraction of the converter's cells
      - 12
      - 0.19, for ``cdac_array`` alone
 
-The full array fits its allowance with a wide margin, so no change to the CI form is needed for it. The primitives sign-off is over its allowance since the register study came in, because the power benches of the two study registers simulate about 600 extracted transistors for 3.15 us at each corner, one corner taking 1 to 1.5 minutes of one core, about 8 core-minutes in all. The whole of CI took 5 min 34 s of wall time and 16.7 core-minutes at commit 748561e, against the 100 core-minutes of the budget, so the excess comes out of the margin that the converter's parts have not used yet. Two conversions in place of three in each register bench would save about a third of it. The other cells of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
+The full array fits its allowance with a wide margin, so no change to the CI form is needed for it. The primitives sign-off is over its allowance since the register study came in, because the power benches of the two study registers simulate about 600 extracted transistors for 3.15 us at each corner, one corner taking 1 to 1.5 minutes of one core, most of the run. The whole of CI took 5 min 34 s of wall time and 16.7 core-minutes at commit 748561e, against the 100 core-minutes of the budget, so the excess comes out of the margin that the converter's parts have not used yet. Two conversions in place of three in each register bench would save about a third of it. The other cells of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
 
 Bench time-outs
 ---------------
