@@ -144,7 +144,7 @@ The parameters are read from the bin of ``nhv_model`` and ``phv_model`` in ``$PD
      - 0.891
      - 98%
 
-The count lies 11% to 14% below the simulation, which the short-circuit current of the slow clock edges and the coupling capacitors to switching neighbours (counted as if the neighbour were still) can explain. The largest nets are ``ck`` and ``ckn`` (82 to 105 fF, 89 to 114 uW each), then ``ckb`` (15.6 fF, 17 uW) and ``cki`` of every flip-flop that is clocked in every cycle. ``tests/test_register_power.py`` extracts the gated register, runs its bench at tt and holds the count to 0.7 to 1.3 times the simulated power, a band that the left-out terms do not leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow (about 100 s). The plain register was compared once, by the command above with ``--bench-log`` on the sign-off run's log, and is not part of the tests.
+The count lies 11% to 14% below the simulation, which the short-circuit current of the slow clock edges and the coupling capacitors to switching neighbours (counted as if the neighbour were still) can explain. The largest nets are ``ck`` and ``ckn`` (82 to 105 fF, 89 to 114 uW each), then ``ckb`` (15.6 fF, 17 uW) and ``cki`` of every flip-flop that is clocked in every cycle. ``tests/test_register_power.py`` extracts the gated register, runs its bench at tt and holds the count to 0.7 to 1.3 times the simulated power, a band that the left-out terms do not leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow (66 s at commit 4e43f69). The plain register was compared once, by the command above with ``--bench-log`` on the sign-off run's log, and is not part of the tests.
 
 Comparison with the reference
 -----------------------------

@@ -62,7 +62,7 @@ Against the budget
      - measured (core-minutes)
    * - unit tests and build from source
      - 4
-     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and 2.6 for the unit tests alone with the logic cells and the register study (469 tests, 158.5 s of core time, about 100 s of it the extracted gated register's hand-count test, commit 4e43f69)
+     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and 2.6 for the unit tests alone with the logic cells and the register study (469 tests, 158.5 s of core time, 66 s of it the extracted gated register's hand-count test, commit 4e43f69)
    * - primitives sign-off
      - 8
      - 0.13, 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030), and 11.2 with the logic cells and both study registers (2 min 20 s of wall time, commit 7f6ffc9)
