@@ -2,14 +2,13 @@
 """Capacitor array weights from the extracted netlist, run by signoff as a command bench."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 from awatile import tables
+from awatile.bench import BenchError, input_file, run_folder, subckt_ports
 
 TOP_NET = "TOP"
 GROUND_NET = "VSS"
@@ -24,54 +23,6 @@ RESULT = re.compile(r"^capacitance_(\w+)\s*=\s*(\S+)\s*$")
 
 # ngspice reads a garbled element value as a model name, warns and runs on with a wrong value
 SIMULATOR_ERROR = re.compile(r"\berror\b|\bfatal\b|can't find model", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def input_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"environment variable {name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which is not a file")
-    return path
-
-
-def run_folder():
-    value = os.environ.get("SIGNOFF_DIR")
-    if not value:
-        raise BenchError("environment variable SIGNOFF_DIR is not set")
-    path = Path(value)
-    if not path.is_dir():
-        raise BenchError(f"SIGNOFF_DIR names {path}, which is not a folder")
-    return path
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_ports(netlist, cell):
-    for line in logical_lines(netlist.read_text(errors="replace")):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word)
-        return ports
-    raise BenchError(f"no .subckt {cell} in {netlist}")
 
 
 def port_nodes(ports, table, cell):

@@ -9,7 +9,8 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from awatile.bench import BenchError, input_file, run_folder, subckt_ports, supply_voltage
 
 CELLS = {
     "inv": (("A",), "Y"),
@@ -58,69 +59,6 @@ ENABLED_AGAIN_D = (1, 1, 0)
 TIMEOUT = 1800
 
 SIMULATOR_ERROR = re.compile(r"\berror\b|\bfatal\b|\baborted\b|can't find model|too small", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-# inputs
-
-def input_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"environment variable {name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which is not a file")
-    return path
-
-
-def run_folder():
-    value = os.environ.get("SIGNOFF_DIR")
-    if not value:
-        raise BenchError("environment variable SIGNOFF_DIR is not set")
-    path = Path(value)
-    if not path.is_dir():
-        raise BenchError(f"SIGNOFF_DIR names {path}, which is not a folder")
-    return path
-
-
-def supply_voltage():
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise BenchError("environment variable SIGNOFF_VDD is not set")
-    try:
-        vdd = float(value)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {value!r}, not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {value!r}, not a positive voltage")
-    return vdd
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_ports(netlist, cell):
-    for line in logical_lines(netlist.read_text(errors="replace")):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word)
-        return ports
-    raise BenchError(f"no .subckt {cell} in {netlist}")
 
 
 def port_nodes(ports, cell):

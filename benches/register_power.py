@@ -2,12 +2,12 @@
 """Supply power and output errors of a 12-bit SAR register at 1 MS/s, run by signoff as a command bench."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
+
+from awatile.bench import BenchError, input_file, run_folder, subckt_ports, supply_voltage
 
 BITS = 12
 CLOCK_PERIOD = 10e-9
@@ -38,67 +38,6 @@ TIMEOUT = 1800
 DATA_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 SIMULATOR_ERROR = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|\baborted\b|too small|can't find model",
                              re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def input_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"environment variable {name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which is not a file")
-    return path
-
-
-def run_folder():
-    value = os.environ.get("SIGNOFF_DIR")
-    if not value:
-        raise BenchError("environment variable SIGNOFF_DIR is not set")
-    path = Path(value)
-    if not path.is_dir():
-        raise BenchError(f"SIGNOFF_DIR names {path}, which is not a folder")
-    return path
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise BenchError("environment variable SIGNOFF_VDD is not set")
-    try:
-        vdd = float(value)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD reads {value!r}, not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {value}, not a positive voltage")
-    return vdd
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_ports(netlist, cell):
-    for line in logical_lines(netlist.read_text(errors="replace")):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word)
-        return ports
-    raise BenchError(f"no .subckt {cell} in {netlist}")
 
 
 def bit_names():
@@ -290,7 +229,7 @@ def main(argv):
     header = input_file("SIGNOFF_HEADER")
     netlist = input_file("SIGNOFF_NETLIST")
     folder = run_folder()
-    vdd = supply()
+    vdd = supply_voltage()
 
     nodes = port_nodes(subckt_ports(netlist, cell), cell)
     deck = folder / DECK
