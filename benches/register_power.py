@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Supply power and output errors of a 12-bit SAR register at 1 MS/s, run by signoff as a command bench."""
 
+import argparse
 import math
 import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 from awatile.bench import BenchError, input_file, run_folder, subckt_ports, supply_voltage
 
@@ -18,8 +20,22 @@ LOAD = 20e-15
 # the sequence register is flushed by 15 cycles with START low before the first conversion
 FIRST_START = 150e-9
 
-# codes of the three conversions; every bit takes both values over the run, and 6 bits change into the second
-CODES = (0b101010101010, 0b110011001100, 0b010101010101)
+
+@dataclass(frozen=True)
+class Form:
+    codes: tuple
+    pulses: int | None
+
+
+# a conversion needs a falling edge to raise each of the 12 steps and one more to drop the last
+BURST = BITS + 1
+
+# short: two conversions whose codes give every bit both values, with the clock pulses of an asynchronous
+# conversion only; full: three conversions, 6 bits changing into the second, with a free-running clock
+FORMS = {
+    "short": Form((0b101010101010, 0b010101010101), BURST),
+    "full": Form((0b101010101010, 0b110011001100, 0b010101010101), None),
+}
 MEASURED = 1
 
 # a level between these fractions of VDD is undecided
@@ -32,7 +48,7 @@ DECK = "register_power.sp"
 LOG = "register_power.log"
 DATA = "register_power.data"
 
-# a guard against a hung simulator only; one corner takes about a minute
+# a guard against a hung simulator only; sign-off's own time-out of the bench comes first
 TIMEOUT = 1800
 
 DATA_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -64,14 +80,14 @@ def code_bit(code, bit):
     return (code >> bit) & 1
 
 
-def start_levels(codes=CODES):
+def start_levels(codes):
     levels = [(0.0, 0)]
     for conversion in range(len(codes)):
         levels += [(start_time(conversion) - CLOCK_PERIOD / 2, 1), (start_time(conversion) + CLOCK_PERIOD / 2, 0)]
     return levels
 
 
-def comparator_levels(codes=CODES, bits=BITS):
+def comparator_levels(codes, bits=BITS):
     """CMP changes at the falling edge that starts each step and holds its last bit between conversions."""
     levels, level = [(0.0, 0)], 0
     for conversion, code in enumerate(codes):
@@ -83,11 +99,38 @@ def comparator_levels(codes=CODES, bits=BITS):
     return levels
 
 
-def pwl(levels, vdd):
+def clock_pulses(form):
+    """Indices of the CLK pulses, pulse k rising at (k + 1/2) periods and falling at k + 1."""
+    last = math.floor(stop_time(form.codes) / CLOCK_PERIOD + 1e-6) - 1
+    if form.pulses is None:
+        return list(range(last + 1))
+
+    # the flush runs up to the first conversion, and each conversion starts at the fall of its first pulse
+    firsts = [round(start_time(conversion) / CLOCK_PERIOD) - 1 for conversion in range(len(form.codes))]
+    pulses = set(range(firsts[0]))
+    for first in firsts:
+        pulses.update(range(first, first + form.pulses))
+    return sorted(pulse for pulse in pulses if pulse <= last)
+
+
+def clock_levels(form):
+    levels = [(0.0, 0)]
+    for pulse in clock_pulses(form):
+        levels += [((pulse + 0.5) * CLOCK_PERIOD, 1), ((pulse + 1) * CLOCK_PERIOD, 0)]
+    return levels
+
+
+def pwl(levels, vdd, per_line=8):
     points = [(0.0, levels[0][1] * vdd)]
     for (_, before), (time, after) in zip(levels, levels[1:]):
         points += [(time, before * vdd), (time + RAMP, after * vdd)]
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    words = [f"{time:.6g} {value:.6g}" for time, value in points]
+    return [" ".join(words[index:index + per_line]) for index in range(0, len(words), per_line)]
+
+
+def source(name, node, levels, vdd):
+    first, *rest = pwl(levels, vdd)
+    return [f"{name} {node} 0 pwl({first}", *[f"+ {line}" for line in rest], "+ )"]
 
 
 def power_window():
@@ -100,41 +143,43 @@ def read_time(conversion):
     return start_time(conversion + 1) - CLOCK_PERIOD
 
 
-def stop_time():
-    return read_time(len(CODES) - 1) + CLOCK_PERIOD / 2
+def stop_time(codes):
+    return read_time(len(codes) - 1) + CLOCK_PERIOD / 2
 
 
 def level_name(bit, conversion):
     return f"b{bit}_{conversion + 1}"
 
 
-def write_deck(path, header, netlist, cell, nodes, vdd):
-    high = CLOCK_PERIOD / 2 - RAMP
+def level_names(codes):
+    return [level_name(bit, conversion) for conversion in range(len(codes)) for bit in reversed(range(BITS))]
+
+
+def write_deck(path, header, netlist, cell, nodes, vdd, form_name):
+    form = FORMS[form_name]
+    clock = "a free-running 100 MHz clock" if form.pulses is None else f"{form.pulses} clock pulses a conversion"
     window = power_window()
     lines = [
-        f"* {cell}: supply power at 1 MS/s with a 100 MHz clock",
+        f"* {cell}: supply power at 1 MS/s with {clock} ({form_name} form)",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
         f"xdut {' '.join(nodes)} {cell}",
         f"vvdd vdd 0 dc {vdd:g}",
-        f"vclk clk 0 pulse(0 {vdd:g} {CLOCK_PERIOD / 2:g} {RAMP:g} {RAMP:g} {high:g} {CLOCK_PERIOD:g})",
-        f"vstart start 0 pwl({pwl(start_levels(), vdd)})",
-        f"vcmp cmp 0 pwl({pwl(comparator_levels(), vdd)})",
+        *source("vclk", "clk", clock_levels(form), vdd),
+        *source("vstart", "start", start_levels(form.codes), vdd),
+        *source("vcmp", "cmp", comparator_levels(form.codes), vdd),
     ]
     lines += [f"c{name} {name} 0 {LOAD:g}" for name in bit_names()]
 
     lines += ["", ".options klu", ".control", "set num_threads=1", "set numdgt=10",
-              f"tran {TIME_STEP:g} {stop_time():g}",
+              f"tran {TIME_STEP:g} {stop_time(form.codes):g}",
               f"meas tran supply_current avg i(vvdd) from={window[0]:g} to={window[1]:g}",
               f"let power_uw = -supply_current * {vdd:g} * 1e6"]
-    names = ["power_uw"]
-    for conversion in range(len(CODES)):
+    for conversion in range(len(form.codes)):
         for bit in reversed(range(BITS)):
-            name = level_name(bit, conversion)
-            lines.append(f"meas tran {name} find v(b{bit}) at={read_time(conversion):g}")
-            names.append(name)
-    lines += [f"print {' '.join(names)} > {DATA}", ".endc", ".end", ""]
+            lines.append(f"meas tran {level_name(bit, conversion)} find v(b{bit}) at={read_time(conversion):g}")
+    lines += [f"print {' '.join(['power_uw', *level_names(form.codes)])} > {DATA}", ".endc", ".end", ""]
     path.write_text("\n".join(lines))
 
 
@@ -165,7 +210,7 @@ def check_log(log):
             raise BenchError(f"ngspice reported in {log}: {line.strip()}")
 
 
-def read_data(path):
+def read_data(path, codes):
     if not path.is_file():
         raise BenchError(f"ngspice wrote no data file {path}")
     values = {}
@@ -186,17 +231,16 @@ def read_data(path):
             raise BenchError(f"{name} is {text} in {path}")
         values[name] = value
 
-    expected = ["power_uw"] + [level_name(bit, conversion) for conversion in range(len(CODES))
-                               for bit in reversed(range(BITS))]
+    expected = ["power_uw", *level_names(codes)]
     missing = [name for name in expected if name not in values]
     if missing:
         raise BenchError(f"{path} lacks {len(missing)} values, the first {missing[0]}")
     return values
 
 
-def wrong_bits(values, vdd):
+def wrong_bits(values, vdd, codes):
     wrong = []
-    for conversion, code in enumerate(CODES):
+    for conversion, code in enumerate(codes):
         for bit in reversed(range(BITS)):
             level = values[level_name(bit, conversion)] / vdd
             if level >= HIGH:
@@ -210,32 +254,34 @@ def wrong_bits(values, vdd):
     return wrong
 
 
-def figures(values, vdd):
+def figures(values, vdd, codes):
     if values["power_uw"] <= 0:
         raise BenchError(f"the supply delivers {values['power_uw']} uW, not a positive power")
-    wrong = wrong_bits(values, vdd)
+    wrong = wrong_bits(values, vdd, codes)
     lines = [f"power_uw = {values['power_uw']:.6g}", f"errors = {len(wrong)}"]
     for conversion, bit, level in wrong:
-        lines.append(f"wrong bit: B{bit} of conversion {conversion + 1} (code {CODES[conversion]}) "
+        lines.append(f"wrong bit: B{bit} of conversion {conversion + 1} (code {codes[conversion]}) "
                      f"at {level:.3f} VDD")
     return lines
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise BenchError("usage: register_power.py CELL")
-    cell = argv[1]
+    parser = argparse.ArgumentParser(prog="register_power.py")
+    parser.add_argument("cell")
+    parser.add_argument("--form", required=True, choices=sorted(FORMS))
+    arguments = parser.parse_args(argv[1:])
+    codes = FORMS[arguments.form].codes
 
     header = input_file("SIGNOFF_HEADER")
     netlist = input_file("SIGNOFF_NETLIST")
     folder = run_folder()
     vdd = supply_voltage()
 
-    nodes = port_nodes(subckt_ports(netlist, cell), cell)
+    nodes = port_nodes(subckt_ports(netlist, arguments.cell), arguments.cell)
     deck = folder / DECK
-    write_deck(deck, header.resolve(), netlist.resolve(), cell, nodes, vdd)
+    write_deck(deck, header.resolve(), netlist.resolve(), arguments.cell, nodes, vdd, arguments.form)
     simulate(deck, folder / LOG)
-    return figures(read_data(folder / DATA), vdd)
+    return figures(read_data(folder / DATA, codes), vdd, codes)
 
 
 if __name__ == "__main__":

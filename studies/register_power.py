@@ -551,33 +551,28 @@ def picoseconds(seconds):
     return round(seconds * 1e12)
 
 
-def input_events(bench, codes, bits):
-    """Levels of CLK, START and CMP at each time where one changes, as the bench drives them."""
-    stop = picoseconds(bench.start_time(len(codes)))
-    period = picoseconds(bench.CLOCK_PERIOD)
-    events = {}
-    for edge in range(period // 2, stop + 1, period // 2):
-        events.setdefault(edge, {})["clk"] = 1 if edge % period else 0
-    for name, levels in (("start", bench.start_levels(codes)), ("cmp", bench.comparator_levels(codes, bits))):
+def input_events(bench, form, bits, reads=()):
+    """Levels of CLK, START and CMP at each time where one changes, as the bench drives them, and the read times."""
+    events = {read: {} for read in reads}
+    for name, levels in (("clk", bench.clock_levels(form)), ("start", bench.start_levels(form.codes)),
+                         ("cmp", bench.comparator_levels(form.codes, bits))):
         for time, level in levels:
             events.setdefault(picoseconds(time), {})[name] = level
     return sorted(events.items())
 
 
-def transitions(netlist, bench, codes=None, bits=None, measured=None):
+def transitions(netlist, bench, form, bits=None, measured=None):
     """Transitions of every net over the measured conversion, from its START to the next."""
-    codes = codes or bench.CODES
     bits = bits or bench.BITS
     measured = bench.MEASURED if measured is None else measured
     start = picoseconds(bench.start_time(measured) - bench.CLOCK_PERIOD / 2)
     end = start + picoseconds(bench.CONVERSION_PERIOD)
-    reads = {picoseconds(bench.start_time(conversion + 1) - bench.CLOCK_PERIOD): code
-             for conversion, code in enumerate(codes)}
+    reads = {picoseconds(bench.read_time(conversion)): code for conversion, code in enumerate(form.codes)}
 
     model = LogicModel(netlist.cells)
     model.settle()
     counts = Counter()
-    for time, levels in input_events(bench, codes, bits):
+    for time, levels in input_events(bench, form, bits, reads):
         for read, code in list(reads.items()):
             if read <= time:
                 check_code(model, code, bits)
@@ -589,8 +584,6 @@ def transitions(netlist, bench, codes=None, bits=None, measured=None):
             for net, level in model.values.items():
                 if before.get(net, 0) != level:
                     counts[net] += 1
-    if reads:
-        raise StudyError("the logic model ran out before the last conversion was read")
     return counts
 
 
@@ -625,11 +618,13 @@ def check_nets(devices, logic):
             raise StudyError(f"net {net} of the logic model is not in the netlist")
 
 
-def hand_count(top, netlist_path=None, models=None, bench=None):
+def hand_count(top, form, netlist_path=None, models=None, bench=None):
     bench = bench or load_bench()
+    if form not in bench.FORMS:
+        raise StudyError(f"the bench has no form {form!r}, only {', '.join(sorted(bench.FORMS))}")
     schematic = read_subckts(schematic_files(top))
     logic = flatten(schematic, top, LEAVES)
-    counts = transitions(logic, bench)
+    counts = transitions(logic, bench, bench.FORMS[form])
 
     if netlist_path is None:
         devices = flatten(schematic, top)
@@ -678,6 +673,7 @@ def bench_power(log):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cell", choices=("sar_register_plain", "sar_register_gated"))
+    parser.add_argument("--form", required=True, choices=("short", "full"), help="stimulus of the power bench")
     parser.add_argument("--netlist", help="extracted netlist (default: the schematic, with no wiring)")
     parser.add_argument("--top", type=int, default=12, help="contributors to print")
     source = parser.add_mutually_exclusive_group()
@@ -685,7 +681,7 @@ def main():
     source.add_argument("--bench-log", help="output of the power bench, such as signoff's command.log")
     arguments = parser.parse_args()
 
-    rows, capacitance = hand_count(arguments.cell, arguments.netlist)
+    rows, capacitance = hand_count(arguments.cell, arguments.form, arguments.netlist)
     total = sum(row[3] for row in rows)
     print(f"hand_count_uw = {total * 1e6:.4g}")
     print(f"energy_pj = {total / 1e6 * 1e12:.4g}")

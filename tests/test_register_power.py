@@ -48,7 +48,8 @@ def fake_simulator(folder, data=GOOD_DATA, log=GOOD_LOG, code=0):
     return str(folder)
 
 
-def run_bench(tmp_path, netlist=CASES / "register_ports.spice", cell="register_case", path=None, **environment):
+def run_bench(tmp_path, netlist=CASES / "register_ports.spice", cell="register_case", path=None, form=("--form", "full"),
+              **environment):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     env = dict(os.environ, SIGNOFF_HEADER=str(CASES / "header.spice"), SIGNOFF_NETLIST=str(netlist),
@@ -59,8 +60,8 @@ def run_bench(tmp_path, netlist=CASES / "register_ports.spice", cell="register_c
             env.pop(name, None)
         else:
             env[name] = value
-    return subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run([sys.executable, str(BENCH), cell, *form], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=120)
 
 
 def figures(result):
@@ -98,9 +99,11 @@ def level_at(levels, time):
     return found
 
 
-def test_comparator_gives_each_code_at_its_captures():
-    levels = bench.comparator_levels()
-    for conversion, code in enumerate(bench.CODES):
+@pytest.mark.parametrize("form", sorted(bench.FORMS))
+def test_comparator_gives_each_code_at_its_captures(form):
+    codes = bench.FORMS[form].codes
+    levels = bench.comparator_levels(codes)
+    for conversion, code in enumerate(codes):
         found = 0
         for step in range(bench.BITS):
             rising = bench.start_time(conversion) + step * bench.CLOCK_PERIOD + bench.CLOCK_PERIOD / 2
@@ -108,26 +111,59 @@ def test_comparator_gives_each_code_at_its_captures():
         assert found == code
 
 
-def test_codes_change_between_conversions():
-    assert len(set(bench.CODES)) == len(bench.CODES) == 3
+@pytest.mark.parametrize("form, conversions", [("short", 2), ("full", 3)])
+def test_codes_change_between_conversions(form, conversions):
+    codes = bench.FORMS[form].codes
+    assert len(set(codes)) == len(codes) == conversions
     for bit in range(bench.BITS):
-        assert {bench.code_bit(code, bit) for code in bench.CODES} == {0, 1}
+        assert {bench.code_bit(code, bit) for code in codes} == {0, 1}
 
 
-def test_start_is_high_for_one_period_around_a_falling_edge():
-    levels = bench.start_levels()
-    for conversion in range(len(bench.CODES)):
+@pytest.mark.parametrize("form", sorted(bench.FORMS))
+def test_start_is_high_for_one_period_around_a_falling_edge(form):
+    codes = bench.FORMS[form].codes
+    levels = bench.start_levels(codes)
+    clock = bench.clock_levels(bench.FORMS[form])
+    for conversion in range(len(codes)):
         edge = bench.start_time(conversion)
         assert round(edge / bench.CLOCK_PERIOD, 9).is_integer()
         assert level_at(levels, edge) == 1
         assert level_at(levels, edge - bench.CLOCK_PERIOD) == 0
         assert level_at(levels, edge + bench.CLOCK_PERIOD) == 0
+        assert level_at(clock, edge - bench.CLOCK_PERIOD / 4) == 1
+        assert level_at(clock, edge + bench.RAMP / 2) == 0
 
 
 def test_power_window_is_one_conversion():
     start, end = bench.power_window()
     assert end - start == pytest.approx(bench.CONVERSION_PERIOD)
     assert start == pytest.approx(bench.start_time(1) - bench.CLOCK_PERIOD / 2)
+
+
+def pulses_between(levels, start, end):
+    return sum(1 for time, level in levels if level == 1 and start <= time < end)
+
+
+@pytest.mark.parametrize("form, pulses", [("short", 13), ("full", 100)])
+def test_clock_pulses_in_the_measured_conversion(form, pulses):
+    assert pulses_between(bench.clock_levels(bench.FORMS[form]), *bench.power_window()) == pulses
+
+
+def test_short_form_flushes_before_its_first_burst():
+    levels = bench.clock_levels(bench.FORMS["short"])
+    assert pulses_between(levels, 0, bench.FIRST_START) == 15
+    assert pulses_between(levels, bench.FIRST_START, bench.start_time(1) - bench.CLOCK_PERIOD) == 12
+
+    # the clock stays low from the end of a burst to the next
+    assert level_at(levels, bench.start_time(0) + 121e-9) == 0
+    assert level_at(levels, bench.start_time(1) - 6e-9) == 0
+
+
+def test_full_form_clock_runs_to_the_end():
+    form = bench.FORMS["full"]
+    levels = bench.clock_levels(form)
+    assert pulses_between(levels, 0, bench.stop_time(form.codes)) == 314
+    assert levels[-1] == (pytest.approx(bench.stop_time(form.codes) - bench.CLOCK_PERIOD / 2), 0)
 
 
 # bench output
@@ -145,6 +181,44 @@ def test_deck_stays_in_run_folder(tmp_path):
     assert "xdut clk start cmp b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 register_case" in deck
     assert deck.count(" 2e-14") == 12
     assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def short_data(data=GOOD_DATA):
+    """The run of the full form with its second conversion left out, since the short form's second code is 1365."""
+    lines = [line for line in data.splitlines() if not re.match(r"^b\d+_2 ", line)]
+    return "".join(re.sub(r"^(b\d+)_3 ", r"\1_2 ", line) + "\n" for line in lines)
+
+
+def test_good_run_of_the_short_form(tmp_path):
+    path = fake_simulator(tmp_path / "bin", short_data())
+    values, wrong = figures(run_bench(tmp_path, path=path, form=("--form", "short")))
+    assert values == {"power_uw": pytest.approx(250.125), "errors": 0}
+    deck = (tmp_path / "run" / bench.DECK).read_text()
+    assert "13 clock pulses a conversion (short form)" in deck.splitlines()[0]
+    assert "b0_2" in deck and "b0_3" not in deck
+
+
+def test_short_form_reads_the_code_of_its_second_conversion(tmp_path):
+    path = fake_simulator(tmp_path / "bin", short_data(with_level("b11_3", 3.3)))
+    values, wrong = figures(run_bench(tmp_path, path=path, form=("--form", "short")))
+    assert values["errors"] == 1
+    assert wrong == ["wrong bit: B11 of conversion 2 (code 1365) at 1.000 VDD"]
+
+
+def test_short_form_lacking_a_level_fails(tmp_path):
+    data = short_data().replace("b0_2 = ", "b0_9 = ")
+    result = run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data), form=("--form", "short"))
+    assert_fails(result, "lacks 1 values, the first b0_2")
+
+
+@pytest.mark.parametrize("form, words", [
+    ((), "--form"),
+    (("--form", "medium"), "invalid choice: 'medium'"),
+], ids=["no_form", "unknown_form"])
+def test_form_must_be_named(tmp_path, form, words):
+    result = run_bench(tmp_path, form=form)
+    assert_fails(result, words)
+    assert not (tmp_path / "run" / bench.DECK).exists()
 
 
 def test_one_wrong_bit(tmp_path):
@@ -330,19 +404,21 @@ def test_power_read_from_bench_output(tmp_path):
 # logic model
 
 TOY_CODES = (0b10, 0b01, 0b11)
+TOY_FREE = bench.Form(TOY_CODES, None)
+TOY_BURST = bench.Form(TOY_CODES[:2], 3)
 
 
-def toy_counts(tmp_path, variant):
+def toy_logic(tmp_path, variant, change=None):
     path = tmp_path / f"toy_{variant}.spice"
-    path.write_text(generator.netlist(f"sar_register_{variant}", bits=2, name="toy"))
+    text = generator.netlist(f"sar_register_{variant}", bits=2, name="toy")
+    path.write_text(text.replace(*change) if change else text)
     files = [study.SCHEMATIC / f"{name}.spice" for name in study.CELL_FILES] + [path]
-    logic = study.flatten(study.read_subckts(files), "toy", study.LEAVES)
-    return study.transitions(logic, bench, codes=TOY_CODES, bits=2)
+    return study.flatten(study.read_subckts(files), "toy", study.LEAVES)
 
 
 @pytest.mark.parametrize("variant, code_clock", [("plain", 200), ("gated", 2)])
 def test_toy_register_transitions(tmp_path, variant, code_clock):
-    counts = toy_counts(tmp_path, variant)
+    counts = study.transitions(toy_logic(tmp_path, variant), bench, TOY_FREE, bits=2)
     inner = "xb{}_ckb"
 
     # 100 cycles of the clock in the conversion, and one for a gated flip-flop
@@ -356,21 +432,43 @@ def test_toy_register_transitions(tmp_path, variant, code_clock):
     assert counts["cmp"] == 1
 
 
+@pytest.mark.parametrize("variant, code_clock", [("plain", 6), ("gated", 2)])
+def test_toy_register_in_bursts(tmp_path, variant, code_clock):
+    counts = study.transitions(toy_logic(tmp_path, variant), bench, TOY_BURST, bits=2)
+
+    # three pulses: the first fall raises s0, the second s1, the third drops s1
+    assert counts["clk"] == counts["ck"] == counts["ckn"] == 6
+    assert counts["xs0_ckb"] == counts["xs1_cki"] == 6
+    assert counts["xb1_ckb"] == counts["xb0_ckb"] == code_clock
+    assert counts["s0"] == counts["s1"] == 2
+    assert counts["b1"] == counts["b0"] == 1
+
+
+@pytest.mark.parametrize("variant", ["plain", "gated"])
+def test_burst_one_pulse_short_loses_the_last_bit(tmp_path, variant):
+    short = bench.Form(TOY_BURST.codes, TOY_BURST.pulses - 1)
+    with pytest.raises(study.StudyError, match="gives code"):
+        study.transitions(toy_logic(tmp_path, variant), bench, short, bits=2)
+
+
 def test_gated_toy_clocks_only_while_enabled(tmp_path):
-    counts = toy_counts(tmp_path, "gated")
+    counts = study.transitions(toy_logic(tmp_path, "gated"), bench, TOY_FREE, bits=2)
     assert counts["xb1_ckb"] == counts["xb1_cki"] == counts["xb0_cki"] == 2
 
     # the master of a gated flip-flop follows CMP whenever its clock is off
     assert counts["xb1_m"] == counts["xb0_m"] == 1
 
 
-def test_logic_model_checks_the_code(tmp_path):
-    path = tmp_path / "toy.spice"
-    path.write_text(generator.netlist("sar_register_gated", bits=2, name="toy").replace("xb0 CMP", "xb0 s0"))
-    files = [study.SCHEMATIC / f"{name}.spice" for name in study.CELL_FILES] + [path]
-    logic = study.flatten(study.read_subckts(files), "toy", study.LEAVES)
+@pytest.mark.parametrize("form", [TOY_FREE, TOY_BURST], ids=["free", "burst"])
+def test_logic_model_checks_the_code(tmp_path, form):
+    logic = toy_logic(tmp_path, "gated", ("xb0 CMP", "xb0 s0"))
     with pytest.raises(study.StudyError, match="gives code"):
-        study.transitions(logic, bench, codes=TOY_CODES, bits=2)
+        study.transitions(logic, bench, form, bits=2)
+
+
+def test_hand_count_refuses_an_unknown_form():
+    with pytest.raises(study.StudyError, match="no form 'medium'"):
+        study.hand_count("sar_register_gated", "medium")
 
 
 # schematics
@@ -405,11 +503,13 @@ def test_kit_gate_capacitance():
 
 
 @pytest.mark.kit
-def test_kit_hand_counts():
-    plain, _ = study.hand_count("sar_register_plain")
-    gated, _ = study.hand_count("sar_register_gated")
-    assert dict((row[0], row[1]) for row in plain)["xb5_ckb"] == 200
+@pytest.mark.parametrize("form, clock", [("full", 200), ("short", 26)])
+def test_kit_hand_counts(form, clock):
+    plain, _ = study.hand_count("sar_register_plain", form)
+    gated, _ = study.hand_count("sar_register_gated", form)
+    assert dict((row[0], row[1]) for row in plain)["xb5_ckb"] == clock
     assert dict((row[0], row[1]) for row in gated)["xb5_ckb"] == 2
+    assert dict((row[0], row[1]) for row in gated)["ck"] == clock
     assert sum(row[3] for row in gated) < sum(row[3] for row in plain)
 
 
@@ -426,20 +526,20 @@ def simulated_power(tmp_path, cell, netlist):
     folder.mkdir()
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt")
-    result = subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True,
-                            timeout=900)
+    result = subprocess.run([sys.executable, str(BENCH), cell, "--form", "short"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=900)
     values, wrong = figures(result)
     assert values["errors"] == 0, wrong
     return values["power_uw"]
 
 
-# the gated register only, to keep the unit tests inside their share of CI; the plain one was compared once in
-# the study run of the clock-gated register document
+# the gated register in the short form only, to keep the unit tests inside their share of CI; the plain one
+# and the full form were compared in the study runs of the clock-gated register document
 @pytest.mark.kit
 @pytest.mark.slow
 def test_hand_count_against_extracted_simulation(tmp_path):
     cell = "sar_register_gated"
     netlist = extracted(cell)
     simulated = simulated_power(tmp_path, cell, netlist)
-    rows, _ = study.hand_count(cell, netlist)
+    rows, _ = study.hand_count(cell, "short", netlist)
     study.compare(sum(row[3] for row in rows) * 1e6, simulated)
