@@ -25,25 +25,25 @@ FIRST_START = 150e-9
 class Form:
     codes: tuple
     pulses: int | None
+    time_step: float
 
 
 # a conversion needs a falling edge to raise each of the 12 steps and one more to drop the last
 BURST = BITS + 1
 
 # short: two conversions whose codes give every bit both values, with the clock pulses of an asynchronous
-# conversion only; full: three conversions, 6 bits changing into the second, with a free-running clock
+# conversion only; full: three conversions, 6 bits changing into the second, with a free-running clock.
+# The short form's clock is stopped for most of the run, where a largest step of 5 ns in place of 1 ns moves
+# the power by under 0.5% and saves about a sixth of the run.
 FORMS = {
-    "short": Form((0b101010101010, 0b010101010101), BURST),
-    "full": Form((0b101010101010, 0b110011001100, 0b010101010101), None),
+    "short": Form((0b101010101010, 0b010101010101), BURST, 5e-9),
+    "full": Form((0b101010101010, 0b110011001100, 0b010101010101), None, 1e-9),
 }
 MEASURED = 1
 
 # a level between these fractions of VDD is undecided
 LOW = 0.1
 HIGH = 0.9
-
-# largest time step; 50 ps gives 1.7% less power on the extracted plain register at tt
-TIME_STEP = 1e-9
 DECK = "register_power.sp"
 LOG = "register_power.log"
 DATA = "register_power.data"
@@ -173,7 +173,7 @@ def write_deck(path, header, netlist, cell, nodes, vdd, form_name):
     lines += [f"c{name} {name} 0 {LOAD:g}" for name in bit_names()]
 
     lines += ["", ".options klu", ".control", "set num_threads=1", "set numdgt=10",
-              f"tran {TIME_STEP:g} {stop_time(form.codes):g}",
+              f"tran {form.time_step:g} {stop_time(form.codes):g}",
               f"meas tran supply_current avg i(vvdd) from={window[0]:g} to={window[1]:g}",
               f"let power_uw = -supply_current * {vdd:g} * 1e6"]
     for conversion in range(len(form.codes)):

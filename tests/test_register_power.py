@@ -180,6 +180,7 @@ def test_deck_stays_in_run_folder(tmp_path):
     assert "set num_threads=1" in deck
     assert "xdut clk start cmp b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 register_case" in deck
     assert deck.count(" 2e-14") == 12
+    assert "tran 1e-09 3.145e-06" in deck
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
@@ -196,6 +197,7 @@ def test_good_run_of_the_short_form(tmp_path):
     deck = (tmp_path / "run" / bench.DECK).read_text()
     assert "13 clock pulses a conversion (short form)" in deck.splitlines()[0]
     assert "b0_2" in deck and "b0_3" not in deck
+    assert "tran 5e-09 2.145e-06" in deck
 
 
 def test_short_form_reads_the_code_of_its_second_conversion(tmp_path):
@@ -404,8 +406,8 @@ def test_power_read_from_bench_output(tmp_path):
 # logic model
 
 TOY_CODES = (0b10, 0b01, 0b11)
-TOY_FREE = bench.Form(TOY_CODES, None)
-TOY_BURST = bench.Form(TOY_CODES[:2], 3)
+TOY_FREE = bench.Form(TOY_CODES, None, 1e-9)
+TOY_BURST = bench.Form(TOY_CODES[:2], 3, 5e-9)
 
 
 def toy_logic(tmp_path, variant, change=None):
@@ -446,7 +448,7 @@ def test_toy_register_in_bursts(tmp_path, variant, code_clock):
 
 @pytest.mark.parametrize("variant", ["plain", "gated"])
 def test_burst_one_pulse_short_loses_the_last_bit(tmp_path, variant):
-    short = bench.Form(TOY_BURST.codes, TOY_BURST.pulses - 1)
+    short = bench.Form(TOY_BURST.codes, TOY_BURST.pulses - 1, TOY_BURST.time_step)
     with pytest.raises(study.StudyError, match="gives code"):
         study.transitions(toy_logic(tmp_path, variant), bench, short, bits=2)
 
