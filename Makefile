@@ -56,7 +56,9 @@ $(REGISTERS:%=build/gds/sar_register_%.gds): build/gds/sar_register_%.gds: primi
 build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@
 
-test: unit signoff
+# -k runs the unit tests and both sign-offs even when one of them fails, and the target still fails
+test: all
+	$(MAKE) -k unit signoff
 
 unit: all
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | makes the Python environment, derives and proves the DAC weights, writes every schematic that is generated, and builds every layout from source into `build/` |
-| `make test` | does the same where it is not done yet, then runs the unit tests and both sign-off configurations whole |
+| `make test` | does the same where it is not done yet, then runs the unit tests and both sign-off configurations whole, each of them even when one before it fails, and fails if any of them failed |
 
 Both commands make the virtual environment `.venv` with `/usr/bin/python3` (the variable `BASE_PYTHON` names another interpreter) when it is missing or older than `requirements.txt` or `pyproject.toml`, install the pinned packages into it and install `awatile` into it as an editable package. `.ci/run` installs the Debian packages that this needs (`make` and `python3-venv`), checks that the tools below are on `PATH`, runs `make test` and prints `signoff/pending`.
 
@@ -19,7 +19,7 @@ The library alone installs with `pip install .` from the repository root, which 
 
 ## Tools
 
-The flow needs Magic, Netgen, ngspice and KLayout's Python module, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/primitives.toml` signs off the library's test cells and `signoff run signoff/sar_adc.toml` signs off the converter. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the design is not signed off yet.
+The flow needs Magic, Netgen, ngspice and KLayout's Python module, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/primitives.toml` signs off the library's test cells and `signoff run signoff/sar_adc.toml` signs off the converter. `signoff/register_study.toml` holds the full form of the clock-gated register study, which runs outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the design is not signed off yet.
 
 ## Repository
 
