@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding against the converter's design: the findings of the review of the plan (identifiers OP, LM and BU, from the design review of the converter plan), the cases of the second review of the plan (SR), the findings of the review of the revised plan (RV), and the faults that the project found while building (AW). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A cover that names a block, bench or fault that is not built yet is planned, and the block's row in ``signoff/pending`` stays open until it exists.
+This table holds every finding against the converter's design: the findings of the review of the plan (identifiers OP, LM and BU, from the design review of the converter plan), the cases of the second review of the plan (SR), the findings of the review of the revised plan (RV), the findings of the revision after the library (CR), and the faults that the project found while building (AW). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A cover that names a block, bench or fault that is not built yet is planned, and the block's row in ``signoff/pending`` stays open until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -155,6 +155,56 @@ The plan was revised after the capacitor array was built. One reviewer who had n
      - breaks ``dnl_*`` and ``sndr``
      - The trim moves 1 ns after the top plates open, while the bottom plates still follow the input and the top plate sits at VCM. The unit is the ``pfet_g5v0d10v5`` of RV-1.
      - Planned: the ``trim`` bench with the trim moved 1 ns after the top plates open and a held residue of each sign and of full scale, and the ``convert`` bench.
+
+Revision after the library
+--------------------------
+
+The plan was revised after the transistor primitives and the logic cells were built. CR-1 to CR-3 were found by running the project and a behavioural model of the calibration kept apart from it, with fixed seeds. CR-4 to CR-7 were shown by one reviewer who had not seen the plan before and read the requirements and the plan with those three fixes. All seven are fixed in the plan and recorded in the section "Revision after the library" of the design review of the converter plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR-1
+     - The 10-bit code was scaled so that the calibrated full scale, about 511.75 LSB, spans exactly 1024 codes. The stretch of 512/511.75 moves the half-LSB raw cells across the code edges towards both ends of the range, so some codes receive one raw cell and their neighbours three. In a behavioural model with the kit's MIM mismatch (0.22% a unit) and 0.1 LSB of comparator noise, a ramp histogram of 64 hits a code gives a DNL of up to +0.59 and -0.59 LSB over four samples with exact weights, and weights from a least-squares fit of 8000 pairs give an SNDR of 58.9 to 59.2 dB at -1 dBFS.
+     - erodes ``dnl_max``, ``dnl_min`` and ``sndr`` to a margin that any further error uses up
+     - The weighted sum is scaled by the nominal raw full scale over the calibrated one, so the calibrated full scale spans 1023.5 codes and the raw grid stays aligned with the code edges. The gain error is still removed. The same model and weights then give at most +0.17 and -0.14 LSB and 60.4 to 60.5 dB.
+     - Planned: a test of the code formation with a weight set whose full scale differs from nominal, with the behavioural calibration, the ``static`` bench (``dnl_max`` and ``dnl_min``) and the ``dynamic`` bench (``sndr``).
+   * - CR-2
+     - ``.ci/run`` on a clean clone of main at commit 1188d26, with an empty ``HOME``, on a machine of the same kind as the design machine. One corner of the gated register's power bench took 3 min 3 s on one idle core, against the 1 to 1.5 minutes measured where its ``minutes`` of 2 was set. Both register benches ran out of time at every corner, the function bench of the clock-gated flip-flop did so at two corners while other runs shared the machine, and the primitives sign-off failed.
+     - CI fails on a clean clone
+     - A bench's ``minutes`` is at least five times its one-core time on the slowest machine seen, and never under one minute. The CI form of the register study is shortened until the primitives sign-off fits its allowance on that machine.
+     - The ``minutes`` of every bench, set to at least five times its one-core time scaled to the slowest machine seen and never under one minute, with the time of each bench in the measurements document. The short form of the register study's power bench in CI (two conversions, 2730 then 1365, each with the 13 clock pulses of an asynchronous conversion), with its full form kept as a ``signoff sim`` run outside CI. ``.ci/run`` on a clean clone with an empty ``HOME`` while other processes keep half of the machine's cores busy (measurements document).
+   * - CR-3
+     - Direct and reverse pairs with inputs uniform within +-490 LSB, comparator noise of 0.1 LSB and an offset of 0.5 LSB, a fixed LMS step of 1/2048 and 4000 pairs. The MSB decision differs between the two words in only about 3% of the pairs, so the MSB weight is updated rarely and keeps 0.10 to 0.19 LSB of error in four of eight samples. A batch least-squares fit of the same pairs leaves 0.001 LSB.
+     - breaks ``cal_error``
+     - The step of each weight and the number of pairs are chosen from a convergence study of every weight's error against the number of pairs, and the count is fixed in the bench.
+     - Planned: the convergence study of every weight's error against the number of pairs in the calibration document, and the ``static`` bench at 10 samples.
+   * - CR-4
+     - The truth weights were measured against the half-step unit, while the loop takes the perturbation capacitor as exactly 16 units. Under the kit's mismatch the two references differ by about 0.23% rms, so even an exact calibration is off the truth by about 0.54 LSB on the MSB. In a behavioural model of 10 samples with a least-squares fit of 8000 pairs, the largest error was 0.05 to 1.65 LSB and over 0.1 LSB in 9 of them, while the DNL stayed within +-0.16 LSB and the error on a common reference was 0.03 to 0.04 LSB.
+     - false failure of ``cal_error``
+     - The truth weights are measured against the perturbation capacitor taken as 16 units, the reference of the loop.
+     - Planned: a test in which the half-step unit of the truth weights is 0.3% large and an exact calibration reads near zero, one in which a weight is off by 0.12 LSB and fails ``cal_error``, and the ``static`` bench.
+   * - CR-5
+     - The machine of CR-2 ran the register benches at about half the speed of the design machine. The 92 core-minutes of allowances not yet re-sized then become 184 to 280 core-minutes, 96 to 142 minutes on two cores.
+     - breaks the 60-minute CI limit
+     - Every allowance is one-core time on the slowest machine seen, and the total is held at 100 core-minutes there.
+     - The measurements document, whose allowances and bench times are one-core time on the slowest machine seen, re-timed with each landing that adds a bench.
+   * - CR-6
+     - The CI form of the convert bench, two conversions at each of three corners and a calibration pair, is about 7.5 conversion periods in an allowance of 15 core-minutes, or 2 core-minutes a period. The fall-back to an operating point saved at the end of tracking acted only above 5 core-minutes a conversion.
+     - CI over 60 minutes
+     - The fall-back threshold follows from the allowance, 2 core-minutes a period on the slowest machine. The allowances are split again from the measured conversion and extraction times before the converter is assembled, and no corner or conversion is dropped.
+     - The sign-off time of the full ``cdac_array``, the first early measurement (measurements document). Planned: the time of one transistor-level conversion of the extracted converter and the split of the allowances from it, before the converter is assembled.
+   * - CR-7
+     - The measured period was the second CI conversion, at -0.98 of full scale, where VCM-based switching of the extracted array draws about 12.7 pJ, against 20 pJ averaged over a -1 dBFS sine and 25 pJ at mid-scale (about 15, 24 and 30 pJ at ss_hot). The power figure then reads 7 to 15 uW low, about a third of the margin that is left while the logic line is at risk.
+     - false pass of ``power``
+     - The conversion at -0.98 of full scale runs first and the MSB major carry second, so the measured period has the largest DAC energy. The hand count of switched capacitance is made at that code.
+     - Planned: the ``convert`` bench with the conversion at -0.98 of full scale first and the MSB major carry second, and its hand count of switched capacitance at that code.
 
 Found while building
 --------------------
