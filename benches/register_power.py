@@ -31,10 +31,9 @@ class Form:
 # a conversion needs a falling edge to raise each of the 12 steps and one more to drop the last
 BURST = BITS + 1
 
-# short: two conversions whose codes give every bit both values, with the clock pulses of an asynchronous
-# conversion only; full: three conversions, 6 bits changing into the second, with a free-running clock.
-# The short form's clock is stopped for most of the run, where a largest step of 5 ns in place of 1 ns moves
-# the power by under 0.5% and saves about a sixth of the run.
+# The short form clocks two conversions with the pulses of an asynchronous conversion only, and its clock is
+# stopped for most of the run, where a largest step of 5 ns in place of 1 ns saves about a sixth of the time.
+# The full form clocks three conversions with a free-running clock.
 FORMS = {
     "short": Form((0b101010101010, 0b010101010101), BURST, 5e-9),
     "full": Form((0b101010101010, 0b110011001100, 0b010101010101), None, 1e-9),
@@ -235,6 +234,9 @@ def read_data(path, codes):
     missing = [name for name in expected if name not in values]
     if missing:
         raise BenchError(f"{path} lacks {len(missing)} values, the first {missing[0]}")
+    unexpected = [name for name in values if name not in expected]
+    if unexpected:
+        raise BenchError(f"{path} holds {unexpected[0]}, which the deck does not measure")
     return values
 
 

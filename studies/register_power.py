@@ -673,7 +673,7 @@ def bench_power(log):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cell", choices=("sar_register_plain", "sar_register_gated"))
-    parser.add_argument("--form", required=True, choices=("short", "full"), help="stimulus of the power bench")
+    parser.add_argument("--form", required=True, choices=sorted(load_bench().FORMS), help="stimulus of the power bench")
     parser.add_argument("--netlist", help="extracted netlist (default: the schematic, with no wiring)")
     parser.add_argument("--top", type=int, default=12, help="contributors to print")
     source = parser.add_mutually_exclusive_group()

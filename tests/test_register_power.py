@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,7 @@ CASES = ROOT / "tests" / "cases" / "register_power"
 MODELS = CASES / "models"
 GOOD_DATA = (CASES / "good.data").read_text()
 GOOD_LOG = (CASES / "good_run.out").read_text()
+CONFIGS = ROOT / "signoff"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -87,6 +89,17 @@ def with_level(name, volts, data=GOOD_DATA):
     changed = re.sub(rf"^{name} = \S+$", f"{name} = {volts:.10e}", data, flags=re.MULTILINE)
     assert changed != data
     return changed
+
+
+def short_data(data=GOOD_DATA):
+    """The run of the full form with its second conversion left out, since the short form's second code is 1365."""
+    lines = [line for line in data.splitlines() if not re.match(r"^b\d+_2 ", line)]
+    return "".join(re.sub(r"^(b\d+)_3 ", r"\1_2 ", line) + "\n" for line in lines)
+
+
+
+SHORT_DATA = short_data()
+FORM_DATA = {"full": GOOD_DATA, "short": SHORT_DATA}
 
 
 # bench stimulus
@@ -184,14 +197,8 @@ def test_deck_stays_in_run_folder(tmp_path):
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
-def short_data(data=GOOD_DATA):
-    """The run of the full form with its second conversion left out, since the short form's second code is 1365."""
-    lines = [line for line in data.splitlines() if not re.match(r"^b\d+_2 ", line)]
-    return "".join(re.sub(r"^(b\d+)_3 ", r"\1_2 ", line) + "\n" for line in lines)
-
-
 def test_good_run_of_the_short_form(tmp_path):
-    path = fake_simulator(tmp_path / "bin", short_data())
+    path = fake_simulator(tmp_path / "bin", SHORT_DATA)
     values, wrong = figures(run_bench(tmp_path, path=path, form=("--form", "short")))
     assert values == {"power_uw": pytest.approx(250.125), "errors": 0}
     deck = (tmp_path / "run" / bench.DECK).read_text()
@@ -208,9 +215,41 @@ def test_short_form_reads_the_code_of_its_second_conversion(tmp_path):
 
 
 def test_short_form_lacking_a_level_fails(tmp_path):
-    data = short_data().replace("b0_2 = ", "b0_9 = ")
+    data = SHORT_DATA.replace("b0_2 = ", "b0_9 = ")
     result = run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data), form=("--form", "short"))
     assert_fails(result, "lacks 1 values, the first b0_2")
+
+
+def test_full_form_lacking_its_third_conversion_fails(tmp_path):
+    result = run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", SHORT_DATA))
+    assert_fails(result, "lacks 12 values, the first b11_3")
+
+
+def pwl_times(deck, name):
+    """Times of the points of one PWL source of a deck, with its continuation lines."""
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
+    words = lines[start].split("pwl(", 1)[1].split()
+    for line in lines[start + 1:]:
+        if line == "+ )":
+            break
+        assert line.startswith("+ ")
+        words += line[2:].split()
+    else:
+        pytest.fail(f"source {name} is not closed")
+    assert len(words) % 2 == 0
+    return [float(word) for word in words[0::2]]
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_sources_rise_in_time(tmp_path, form):
+    figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", FORM_DATA[form]), form=("--form", form)))
+    deck = (tmp_path / "run" / bench.DECK).read_text()
+    for name in ("vclk", "vstart", "vcmp"):
+        times = pwl_times(deck, name)
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+    clock = pwl_times(deck, "vclk")
+    assert len(clock) == 1 + 4 * len(bench.clock_pulses(bench.FORMS[form]))
 
 
 @pytest.mark.parametrize("form, words", [
@@ -229,6 +268,7 @@ def test_one_wrong_bit(tmp_path):
     assert wrong == ["wrong bit: B4 of conversion 2 (code 3276) at 1.000 VDD"]
 
 
+@pytest.mark.parametrize("form", ["short", "full"])
 @pytest.mark.parametrize("name, volts, errors", [
     ("b10_1", 0.32, 0),
     ("b10_1", 0.34, 1),
@@ -237,8 +277,9 @@ def test_one_wrong_bit(tmp_path):
     ("b11_1", 1.65, 1),
     ("b10_1", 1.65, 1),
 ], ids=["low_inside", "low_past", "high_inside", "high_past", "undecided_for_one", "undecided_for_zero"])
-def test_levels_at_each_limit(tmp_path, name, volts, errors):
-    values, _ = figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", with_level(name, volts))))
+def test_levels_at_each_limit(tmp_path, form, name, volts, errors):
+    data = with_level(name, volts, FORM_DATA[form])
+    values, _ = figures(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data), form=("--form", form)))
     assert values["errors"] == errors
 
 
@@ -249,21 +290,28 @@ def test_errors_add_up(tmp_path):
     assert len(wrong) == 2
 
 
-@pytest.mark.parametrize("data, log, code, words", [
-    (None, GOOD_LOG, 0, "wrote no data file"),
-    ("\n".join(GOOD_DATA.splitlines()[:-3]) + "\n", GOOD_LOG, 0, "lacks 3 values, the first b2_3"),
-    (GOOD_DATA.replace("2.5012500000e+02", "2.50125OOOOOe+02"), GOOD_LOG, 0, "not a number"),
-    (GOOD_DATA.replace("2.5012500000e+02", "nan"), GOOD_LOG, 0, "power_uw is nan"),
-    (GOOD_DATA.replace("2.5012500000e+02", "-2.5012500000e+02"), GOOD_LOG, 0, "not a positive power"),
-    (GOOD_DATA + "b0_3 = 0\n", GOOD_LOG, 0, "written twice"),
-    (GOOD_DATA.replace("b9_2 = ", "b9_2 "), GOOD_LOG, 0, "unreadable line"),
-    (GOOD_DATA, GOOD_LOG + "Error: measure  b0_3  :  out of interval\n", 0, "ngspice reported"),
-    (GOOD_DATA, GOOD_LOG.replace("Note: Simulation executed", "doAnalyses: TRAN:  Timestep too small\nNote: Simulation executed"), 0, "Timestep too small"),
-    (GOOD_DATA, GOOD_LOG, 1, "ngspice exited with 1"),
-], ids=["no_data", "truncated", "garbled_number", "nan", "negative_power", "twice", "unparsed", "error_line",
-        "timestep", "exit"])
-def test_bad_run_fails(tmp_path, data, log, code, words):
-    assert_fails(run_bench(tmp_path, path=fake_simulator(tmp_path / "bin", data, log, code)), words)
+def last_lines_dropped(data):
+    return "\n".join(data.splitlines()[:-3]) + "\n"
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+@pytest.mark.parametrize("change, log, code, words", [
+    (lambda data: None, GOOD_LOG, 0, "wrote no data file"),
+    (last_lines_dropped, GOOD_LOG, 0, "lacks 3 values, the first b2_"),
+    (lambda data: data.replace("2.5012500000e+02", "2.50125OOOOOe+02"), GOOD_LOG, 0, "not a number"),
+    (lambda data: data.replace("2.5012500000e+02", "nan"), GOOD_LOG, 0, "power_uw is nan"),
+    (lambda data: data.replace("2.5012500000e+02", "-2.5012500000e+02"), GOOD_LOG, 0, "not a positive power"),
+    (lambda data: data + "b0_1 = 0\n", GOOD_LOG, 0, "written twice"),
+    (lambda data: data + "b0_4 = 0\n", GOOD_LOG, 0, "holds b0_4, which the deck does not measure"),
+    (lambda data: data.replace("b9_2 = ", "b9_2 "), GOOD_LOG, 0, "unreadable line"),
+    (lambda data: data, GOOD_LOG + "Error: measure  b0_2  :  out of interval\n", 0, "ngspice reported"),
+    (lambda data: data, GOOD_LOG.replace("Note: Simulation executed", "doAnalyses: TRAN:  Timestep too small\nNote: Simulation executed"), 0, "Timestep too small"),
+    (lambda data: data, GOOD_LOG, 1, "ngspice exited with 1"),
+], ids=["no_data", "truncated", "garbled_number", "nan", "negative_power", "twice", "unexpected", "unparsed",
+        "error_line", "timestep", "exit"])
+def test_bad_run_fails(tmp_path, form, change, log, code, words):
+    path = fake_simulator(tmp_path / "bin", change(FORM_DATA[form]), log, code)
+    assert_fails(run_bench(tmp_path, path=path, form=("--form", form)), words)
 
 
 def test_fails_without_simulator(tmp_path):
@@ -449,7 +497,9 @@ def test_toy_register_in_bursts(tmp_path, variant, code_clock):
 @pytest.mark.parametrize("variant", ["plain", "gated"])
 def test_burst_one_pulse_short_loses_the_last_bit(tmp_path, variant):
     short = bench.Form(TOY_BURST.codes, TOY_BURST.pulses - 1, TOY_BURST.time_step)
-    with pytest.raises(study.StudyError, match="gives code"):
+
+    # b0 is never captured and keeps the level that the model settles to
+    with pytest.raises(study.StudyError, match="gives code 3 where the bench expects 2"):
         study.transitions(toy_logic(tmp_path, variant), bench, short, bits=2)
 
 
@@ -488,6 +538,36 @@ def test_register_schematic(variant, cells):
         if line.startswith("x"):
             found[line.split()[-1]] = found.get(line.split()[-1], 0) + 1
     assert found == cells
+
+
+# configurations
+
+def register_entries(config):
+    data = tomllib.loads((CONFIGS / config).read_text())
+    benches = {entry["name"]: entry for entry in data["bench"] if entry["name"].startswith("register_")}
+    rows = {entry["name"]: entry for entry in data["spec"] if entry["name"].startswith("register_")}
+    cells = {entry["name"]: entry["ports"] for entry in data["cell"]}
+    return benches, rows, cells
+
+
+@pytest.mark.parametrize("config, form", [("primitives.toml", "short"), ("register_study.toml", "full")])
+def test_configuration_runs_its_form(config, form):
+    benches, _, _ = register_entries(config)
+    assert sorted(benches) == ["register_gated_power", "register_plain_power"]
+    for name, entry in benches.items():
+        cell = entry["cell"]
+        assert entry["command"] == f"python3 benches/register_power.py {cell} --form {form}"
+
+
+def test_both_configurations_hold_the_same_rows():
+    benches, rows, cells = register_entries("primitives.toml")
+    study_benches, study_rows, study_cells = register_entries("register_study.toml")
+    assert sorted(rows) == sorted(study_rows) == ["register_gated_errors", "register_plain_errors"]
+    for name, row in rows.items():
+        assert {key: row[key] for key in ("figure", "max", "cell")} == \
+            {key: study_rows[name][key] for key in ("figure", "max", "cell")}
+    for cell, ports in study_cells.items():
+        assert cells[cell] == ports
 
 
 # the kit's models
