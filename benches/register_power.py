@@ -17,7 +17,7 @@ CONVERSION_PERIOD = 1e-6
 RAMP = 0.2e-9
 LOAD = 20e-15
 
-# the sequence register is flushed by 15 cycles with START low before the first conversion
+# the sequence register is flushed by 14 clock pulses with START low before the first conversion
 FIRST_START = 150e-9
 
 

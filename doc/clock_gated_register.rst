@@ -52,30 +52,38 @@ A ``dff`` has 20 transistors, a ``nand2`` 4, an ``inv`` 2, and a ``cgff`` 22. Th
 Power testbench
 ---------------
 
-``benches/register_power.py CELL`` is a command bench that sign-off runs once for each corner. Ideal sources with 0.2 ns ramps drive CLK at 100 MHz (rising at 5 ns, falling at 10 ns and every 10 ns after) and START high for one CLK period around the falling edges at 150 ns, 1150 ns and 2150 ns, which is 1 MS/s. The first 15 cycles clear the sequence register. CMP changes only at the falling edges within a conversion and holds its last bit in between. Every output carries 20 fF.
+``benches/register_power.py CELL --form FORM`` is a command bench that sign-off runs once for each corner. Ideal sources with 0.2 ns ramps drive CLK with 100 MHz pulses, each rising 5 ns after a multiple of 10 ns and falling at the next one, and START high for one CLK period around the falling edge that starts each conversion, at 150 ns and every 1 us after, which is 1 MS/s. The 14 pulses before the first conversion, with START low, clear the sequence register. CMP changes only at the falling edges within a conversion and holds its last bit in between. Every output carries 20 fF.
 
-.. list-table:: Codes of the three conversions
+The bench has two forms, which differ in the clock and in the number of conversions.
+
+.. list-table:: Forms of the power bench
    :header-rows: 1
 
-   * - conversion
-     - code
-     - bits that change from the previous code
-   * - 1
-     - 2730 (1010 1010 1010)
-     - all, from an unknown state
-   * - 2
-     - 3276 (1100 1100 1100)
-     - 6
-   * - 3
-     - 1365 (0101 0101 0101)
-     - 6
+   * - form
+     - configuration
+     - clock
+     - codes of the conversions
+   * - short
+     - ``signoff/primitives.toml``, run in CI
+     - 13 pulses a conversion, low in between
+     - 2730 (1010 1010 1010), then 1365 (0101 0101 0101)
+   * - full
+     - ``signoff/register_study.toml``, run outside CI
+     - free-running, 100 pulses a conversion
+     - 2730, 3276 (1100 1100 1100), then 1365
 
-Every bit takes both values over the three conversions, so a stuck output is caught. The bench prints two figures:
+The short form clocks the register as an asynchronous conversion does, once for each decision. Thirteen pulses are the fewest that complete a conversion. The falling edge of the first raises the first step, the twelve rising edges after it capture one bit each, and the falling edge of the last drops the last step, so that no code flip-flop is left enabled while the clock is stopped. The clearing pulses run into the first conversion without a break. Every bit changes into the measured conversion. The full form is the free-running clock of the reference's study and keeps the 88 idle cycles of each conversion. Its second conversion changes 6 bits and holds the others. In both forms every bit takes both values, so a stuck output is caught. The full form takes about five times as long as the short one (run times in the measurements document) and runs with
 
-- ``power_uw``, the mean of VDD times the current of the VDD source from the START rise of conversion 2 (1145 ns) to that of conversion 3 (2145 ns). The charge that the ideal sources deliver to CLK, START and CMP is not counted.
-- ``errors``, the number of the 36 outputs that do not equal the bit of their code 5 ns before the next START rises (at the end of the run for conversion 3). A level between 0.1 and 0.9 VDD is undecided and counts as an error.
+.. code-block:: sh
 
-The rows ``register_plain_errors`` and ``register_gated_errors`` hold ``errors`` to at most 0. No row limits the power. The bench runs ngspice with one thread, the KLU solver and a largest time step of 1 ns. With a largest step of 50 ps the extracted plain register gave 1064.0 uW at tt, 1.7% below the 1082.6 uW of the 1 ns step (the bench deck of ``signoff sim signoff/primitives.toml register_plain_power`` at commit 748561e, run again with the step changed).
+   signoff sim signoff/register_study.toml register_plain_power register_gated_power
+
+The bench prints two figures:
+
+- ``power_uw``, the mean of VDD times the current of the VDD source over 1 us from the START rise of the second conversion (1145 ns to 2145 ns). The charge that the ideal sources deliver to CLK, START and CMP is not counted.
+- ``errors``, the number of outputs (24 in the short form, 36 in the full one) that do not equal the bit of their code 5 ns before the next START rises, or at the end of the run for the last conversion. A level between 0.1 and 0.9 VDD is undecided and counts as an error.
+
+The rows ``register_plain_errors`` and ``register_gated_errors`` hold ``errors`` to at most 0 in both configurations. No row limits the power. The bench runs ngspice with one thread and the KLU solver, with a largest time step of 1 ns in the full form and 5 ns in the short one. The short form spends most of its run with the clock stopped, where the coarser step saves about a sixth of the time. At commit cfcbce6 the short form was run at every corner on both extracted registers with each step, and the power moved by at most 0.43% (gated register at ss_hot, 104.06 uW with 1 ns and 104.50 uW with 5 ns) with no error in either. With a largest step of 50 ps the extracted plain register gave 1064.0 uW at tt in the full form, 1.7% below the 1082.6 uW of the 1 ns step (the bench deck of ``signoff sim signoff/primitives.toml register_plain_power`` at commit 748561e, run again with the step changed).
 
 Layout
 ------
@@ -89,32 +97,46 @@ Power
    :header-rows: 1
 
    * - corner
-     - plain (uW)
-     - gated (uW)
+     - plain, short (uW)
+     - gated, short (uW)
+     - gated over plain
+     - plain, full (uW)
+     - gated, full (uW)
      - gated over plain
    * - tt
-     - 1082.6
-     - 630.6
+     - 158.6
+     - 103.8
+     - 0.65
+     - 1082.8
+     - 631.4
      - 0.58
    * - ss_hot
-     - 1079.5
-     - 640.8
+     - 160.1
+     - 104.5
+     - 0.65
+     - 1078.0
+     - 639.8
      - 0.59
    * - ff_cold
-     - 1081.9
-     - 620.5
+     - 158.0
+     - 103.4
+     - 0.65
+     - 1082.2
+     - 622.2
      - 0.57
 
-``errors`` is 0 at every corner. The figures are from ``signoff run signoff/primitives.toml`` at commit 042ca7c (2026-12-22), which ended SIGNOFF PASS. The run took 2 min 25 s on eight cores, and one corner of a register bench about 1.5 minutes of one core. The benches set ``minutes`` to 3 (plain) and 2 (gated).
+``errors`` is 0 at every corner in both forms. The short form's figures are from ``signoff run signoff/primitives.toml`` at commit d32fb8b (2026-12-22), which ended SIGNOFF PASS, and the full form's from ``signoff sim signoff/register_study.toml register_plain_power register_gated_power`` at commit cfcbce6, repeated at commit 37010ef with the same figures. An earlier run of the full form at commit 042ca7c, with the clock written as a pulse source instead of a PWL source, gave figures within 0.3% of these.
+
+In the short form a conversion costs 158.6 pJ in the plain register and 103.8 pJ in the gated one at tt. Clock gating saves less there than in the full form, because the switching of the data nets (the steps, the code, the outputs and, in the gated register, the masters that follow CMP while their clock is off) is a larger share of 13 pulses than of 100 cycles. In the gated register's hand count it is 21% of the short form's power and 2% of the full form's.
 
 On the schematics, without wiring and with no drain or source areas, the same benches gave 327.7 and 196.0 uW at tt (``signoff sim ... --schematic`` at commit 9ba61ce, before the ``cgff`` lost its separate inverter). Extraction triples the power because the wiring of the clock nets is larger than their gates. Inside a flip-flop, ``ckb`` has 8.8 fF of wiring against 6.3 fF of gates, and the trunks of ``ck`` and ``ckn``, which run the length of the register, carry 55 to 77 fF each.
 
 Hand count
 ----------
 
-``studies/register_power.py CELL`` (with ``--netlist`` for an extracted netlist, and ``--simulated`` or ``--bench-log`` for the ratio to the bench) counts the power of one conversion as the conversion rate times the sum over all nets of half the net's transitions times its capacitance times VDD squared. Short-circuit current, leakage, glitches and the Miller effect of the overlap capacitances are outside the count. The nets driven by the bench's ideal sources are left out, as in the bench.
+``studies/register_power.py CELL --form FORM`` (with ``--netlist`` for an extracted netlist, and ``--simulated`` or ``--bench-log`` for the ratio to the bench) counts the power of one conversion as the conversion rate times the sum over all nets of half the net's transitions times its capacitance times VDD squared. Short-circuit current, leakage, glitches and the Miller effect of the overlap capacitances are outside the count. The nets driven by the bench's ideal sources are left out, as in the bench.
 
-The transitions come from a zero-delay model of the logic cells over the flattened schematic, driven with the bench's own CLK, START and CMP and checked against the codes of the bench. The clock nets switch twice in every one of the 100 cycles of a conversion, as do the internal clocks ``ckb`` and ``cki`` of every flip-flop that the clock reaches. The node between the n-channel devices of a NAND is counted as a full swing, although it charges only to VDD less a threshold.
+The transitions come from a zero-delay model of the logic cells over the flattened schematic, driven with the CLK, START and CMP of the bench's form and checked against its codes. The clock nets switch twice in every pulse of the measured conversion (13 in the short form, 100 in the full one), as do the internal clocks ``ckb`` and ``cki`` of every flip-flop that the clock reaches. The node between the n-channel devices of a NAND is counted as a full swing, although it charges only to VDD less a threshold.
 
 The capacitance of a net is the sum of the following parts:
 
@@ -125,26 +147,36 @@ The capacitance of a net is the sum of the following parts:
 
 The parameters are read from the bin of ``nhv_model`` and ``phv_model`` in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`` that holds the device, with the kit's expressions evaluated from ``models_global.spice`` and ``parameters_fet_tt.spice``. Temperature coefficients are not applied. A gate of the n-channel device is 0.729 fF and one of the p-channel device 1.375 fF.
 
-.. list-table:: Hand count at tt against the testbench, extracted netlists of commit 042ca7c
+.. list-table:: Hand count at tt against the testbench
    :header-rows: 1
 
-   * - register
+   * - register and form
      - hand count (uW)
      - simulated (uW)
      - ratio
      - clock nets in the count
-   * - plain
+   * - plain, short
+     - 132.7
+     - 158.6
+     - 0.837
+     - 91%
+   * - gated, short
+     - 94.5
+     - 103.8
+     - 0.910
+     - 79%
+   * - plain, full
      - 935.3
-     - 1082.6
+     - 1082.8
      - 0.864
      - 99%
-   * - gated
+   * - gated, full
      - 561.7
-     - 630.6
-     - 0.891
+     - 631.4
+     - 0.890
      - 98%
 
-The count lies 11% to 14% below the simulation, which the short-circuit current of the slow clock edges and the coupling capacitors to switching neighbours (counted as if the neighbour were still) can explain. The largest nets are ``ck`` and ``ckn`` (82 to 105 fF, 89 to 114 uW each), then ``ckb`` (15.6 fF, 17 uW) and ``cki`` of every flip-flop that is clocked in every cycle. ``tests/test_register_power.py`` extracts the gated register, runs its bench at tt and holds the count to 0.7 to 1.3 times the simulated power, a band that the left-out terms do not leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow (66 s at commit 4e43f69). The plain register was compared once, by the command above with ``--bench-log`` on the sign-off run's log, and is not part of the tests.
+The short form is counted on the extracted netlists and bench logs of ``signoff run signoff/primitives.toml`` at commit d32fb8b, and the full form on those of the study run at commit 37010ef, each with ``--bench-log``. The count lies 9% to 16% below the simulation, which the short-circuit current of the slow clock edges and the coupling capacitors to switching neighbours (counted as if the neighbour were still) can explain. The largest nets are ``ck`` and ``ckn`` (82 to 105 fF), then ``ckb`` (15.6 fF) and ``cki`` of every flip-flop that is clocked in every pulse. ``tests/test_register_power.py`` extracts the gated register, runs the short form of its bench at tt and holds the count to 0.7 to 1.3 times the simulated power, a band that the left-out terms do not leave but that a factor of 2 from a lost net or a wrong clock count does. The test is marked slow (about 30 s of one core). The plain register and the full form are compared by the command above and are not part of the tests.
 
 Comparison with the reference
 -----------------------------
@@ -154,7 +186,7 @@ Comparison with the reference
 
    * - quantity
      - reference, Table 3
-     - this study, tt, extracted
+     - this study, tt, extracted, full form
    * - process
      - 180 nm CMOS
      - SKY130, 5 V devices at L = 0.5 um
@@ -166,22 +198,22 @@ Comparison with the reference
      - 100 MHz, 1 MS/s
    * - power without clock gating
      - 54 uW
-     - 1082.6 uW
+     - 1082.8 uW
    * - power with clock gating
      - 736.1 nW
-     - 630.6 uW
+     - 631.4 uW
    * - reduction
      - 73 times
-     - 1.72 times (42%)
+     - 1.71 times (42%)
    * - transistors added by the clock gate
      - 72
      - 24 over plain flip-flops, and 144 fewer than the plain register with its hold multiplexer
 
-Clock gating removes the clock of the 12 code flip-flops in all but one cycle of each conversion, which saves 452 uW at tt. The hand count shows why the saving stops there. The clock buffer and the 12 sequence flip-flops are clocked in every cycle in both registers, and the clock nets, nearly all of them theirs, take 549 of the 562 uW of the gated register's count, so no gating of the code register alone can approach the reduction of the reference.
+Clock gating removes the clock of the 12 code flip-flops in all but one cycle of each conversion, which saves 451 uW at tt in the full form. The hand count shows why the saving stops there. The clock buffer and the 12 sequence flip-flops are clocked in every cycle in both registers, and the clock nets, nearly all of them theirs, take 549 of the 562 uW of the gated register's count, so no gating of the code register alone can approach the reduction of the reference.
 
-The reference's figures cannot be checked against these. Its process, supply and clock differ, and it does not give the stimulus, the data, the load or whether its clock buffer and sequence register are inside the measured power (section 6 says only that external loads are excluded). A reduction of 73 times is more than removing the clock of 12 of 24 flip-flops can give, so its gated register presumably gates or leaves out more than its code register. This study does not show how the saving changes with the number of idle cycles between conversions, which is fixed at 88 here.
+The reference's figures cannot be checked against these. Its process, supply and clock differ, and it does not give the stimulus, the data, the load or whether its clock buffer and sequence register are inside the measured power (section 6 says only that external loads are excluded). A reduction of 73 times is more than removing the clock of 12 of 24 flip-flops can give, so its gated register presumably gates or leaves out more than its code register. The study has two points of the saving against the idle cycles between conversions, 42% with 88 of them (full form) and 35% with none (short form).
 
 Consequence for the converter
 -----------------------------
 
-In the converter the register is clocked by the ready signal of the comparator, about 13 times a conversion instead of 100. At the 6.3 pJ a cycle of the extracted gated register (630.6 uW at 100 MHz), its clocking alone takes about 82 uW at 1 MS/s, against 55 uW for the SAR logic, the clock loop and the clock generator together in the power budget (architecture, section Power at 1 MS/s). The sequence register and the two long clock trunks are where the energy goes, so ``sar_logic`` must gate the sequence register as well (a sequence flip-flop needs its clock only while its own step or the one before it is high) or shorten the clock trunks. This is finding AW-9 of the review table, and the row ``awatile:cell:sar_logic`` stays open until ``convert.power_uw`` shows it.
+In the converter the register is clocked by the ready signal of the comparator, about 13 times a conversion, which is what the short form of the bench does. The extracted gated register then takes 103.8 uW at tt and 104.5 uW at ss_hot at 1 MS/s, against 55 uW for the SAR logic, the clock loop and the clock generator together in the power budget (architecture, section Power at 1 MS/s). This is more than the 82 uW that 13 cycles of the full form's average 6.3 pJ gave, because the pulses of a conversion also carry its data switching. The two clock trunks and the clocks inside the 12 sequence flip-flops take 75% of the short form's count for the gated register, so ``sar_logic`` must gate the sequence register as well (a sequence flip-flop needs its clock only while its own step or the one before it is high) or shorten the clock trunks. This is finding AW-9 of the review table, and the row ``awatile:cell:sar_logic`` stays open until ``convert.power_uw`` shows it.

@@ -259,7 +259,7 @@ Found while building
      - Tap contacts sit at fixed places in every column of 1.45 um, and every cell and gap is a whole number of columns, so shared contacts fall on top of each other. The n-tap implant spans the whole cell.
      - ``tests/test_logic.py`` (contacts of a NAND2 over an inverter and a gap) and DRC of both registers.
    * - AW-9
-     - The clock-gated register study gives 630.6 uW for the extracted gated register at 100 MHz (tt), 6.3 pJ a clock, nearly all of it in the clock buffer, the two clock trunks and the 12 sequence flip-flops, which are clocked in every cycle. Clocked by the comparator's ready signal, about 13 times a conversion, the register alone would take about 82 uW, against 55 uW for the SAR logic, the clock loop and the clock generator in the power budget (section Power at 1 MS/s).
+     - The clock-gated register study gives 631.4 uW for the extracted gated register at 100 MHz (tt), 6.3 pJ a clock, nearly all of it in the clock buffer, the two clock trunks and the 12 sequence flip-flops, which are clocked in every cycle. Clocked 13 times a conversion, as the comparator's ready signal will clock it, the register alone takes 103.8 uW at tt and 104.5 uW at ss_hot (the short form of the study's bench, ``signoff run signoff/primitives.toml`` at commit d32fb8b), against 55 uW for the SAR logic, the clock loop and the clock generator in the power budget (section Power at 1 MS/s).
      - ``power`` margin (135 uW budgeted against 200 uW)
      - None yet, because ``sar_logic`` is not built. It must clock each sequence flip-flop only while its own step or the one before it is high, or shorten the clock trunks, and the row ``awatile:cell:sar_logic`` names the figure.
      - Planned: ``convert.power_uw`` of the converter. The study's figures and hand count are in the clock-gated register document.

@@ -210,7 +210,7 @@ Extraction adds 0.4 ns (ff_cold) to 0.6 ns (ss_hot) to the clock-to-output delay
 
 A setup of 0 means that every capture of the scan passed, down to D and CK switching together. The master's input gate is switched by ``ckb`` and ``cki``, one and two gates behind CK (the first of them the NAND2 in ``cgff``), so the master closes after CK's 50% point. A negative setup is not measured. The same delay gives the flip-flops their hold time, which the ``cgff`` has longer because its NAND2 pulls ``ckb`` down through two devices in series.
 
-One run of a corner took 0.85 s to 1.12 s for a gate (on the schematics). With the hold scan, ``signoff sim`` of the three corners of ``dff_function`` or ``cgff_function`` side by side took 15 s of wall time on the extracted cells. The ``minutes`` of the flip-flop benches are 0.5, about twice that.
+One run of a corner took 0.85 s to 1.12 s for a gate (on the schematics). With the hold scan, one corner of ``dff_function`` or ``cgff_function`` takes about 20 s of one core on the extracted cells. The ``minutes`` of every bench are at least five times its one-core time on the slowest machine seen, 3 for the flip-flop benches and 1 for the gates, and the measurements document gives the times.
 
 Tests
 ~~~~~

@@ -1,7 +1,141 @@
 Run times
 =========
 
-The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two cores. The times below were measured on a design machine of eight cores, with the full-size capacitor array (``cdac_array``, 528 units and a ring of 96 dummy units) as the only laid-out cell of the converter. Core time is user plus system time of the whole command.
+The CI budget is 100 core-minutes, one hour on a machine of two cores, and every allowance in it is time on one core of the slowest machine seen (architecture, section CI). That machine ran one corner of the gated register's power bench, in the form that CI ran at commit 1188d26, in 3 min 3 s of one idle core (finding CR-2 of the review table). The times below were measured on 2026-12-22 on a machine of the same kind with eight cores, each command pinned to one core (``taskset -c 7``) with no other job on the machine. Core time is user plus system time of the whole command.
+
+The deck of that corner, as sign-off wrote it at commit 1188d26, took 111.4, 112.3, 116.9, 124.7, 129.8, 136.6, 138.4 and 157.4 s on this machine over the day, so a run here varies by about 15% about its median. Times are scaled to the slowest machine by 183 s over the median of 127.3 s, a factor of 1.44. The time-outs are set with the fastest of these runs instead, a factor of 1.64, so that they hold five times the scaled time whichever run is taken.
+
+Bench time-outs
+---------------
+
+A bench's ``minutes`` only guards against a hung run. It is at least five times the bench's slowest run here scaled by 1.64, rounded up, and never under one minute. The runs are the commands and decks that ``signoff run`` wrote at commit 37010ef, run again one at a time. The benches have not changed since in a way that moves their time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - configuration
+     - runs
+     - slowest run here (s)
+     - scaled by 1.64 (s)
+     - ``minutes``
+   * - ``cdac_weights``
+     - primitives
+     - 3 corners
+     - 0.36
+     - 0.59
+     - 1
+   * - ``pair_offset``
+     - primitives
+     - 30 samples at tt, 3 timed
+     - 0.42
+     - 0.69
+     - 1
+   * - ``mirror_ratio``
+     - primitives
+     - 3 corners
+     - 0.33
+     - 0.54
+     - 1
+   * - ``ring_check``
+     - primitives
+     - 3 runs
+     - 0.42
+     - 0.69
+     - 1
+   * - ``inv_function``
+     - primitives
+     - 3 corners
+     - 0.43
+     - 0.71
+     - 1
+   * - ``nand2_function``
+     - primitives
+     - 3 corners
+     - 0.42
+     - 0.69
+     - 1
+   * - ``dff_function``
+     - primitives
+     - 3 corners
+     - 18.6
+     - 30.6
+     - 3
+   * - ``cgff_function``
+     - primitives
+     - 3 corners
+     - 20.8
+     - 34.2
+     - 3
+   * - ``register_plain_power``, short form
+     - primitives
+     - 3 corners
+     - 40.3
+     - 66.1
+     - 6
+   * - ``register_gated_power``, short form
+     - primitives
+     - 3 corners
+     - 26.0
+     - 42.7
+     - 4
+   * - ``array_weights``
+     - sar_adc
+     - none, no row reads it yet
+     - 0.43 on the design machine (early state below)
+     - 0.71
+     - 1
+   * - ``register_plain_power``, full form
+     - register_study
+     - 3 corners
+     - 216.0
+     - 354.9
+     - 30
+   * - ``register_gated_power``, full form
+     - register_study
+     - 3 corners
+     - 134.1
+     - 220.3
+     - 20
+
+The function benches of the flip-flops took 20 to 21 s a corner on the slowest machine as well, so the factor overstates their time there. The full form of the register study runs outside CI.
+
+Against the budget
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - allowance (core-minutes)
+     - one core here
+     - slowest machine, by 1.44 (core-minutes)
+   * - unit tests and build from source
+     - 4
+     - 148.4 s: the environment 8.3 s, ``make`` from an empty ``build/`` 7.6 s, the unit tests 132.5 s (512 tests)
+     - 3.6
+   * - primitives sign-off
+     - 8
+     - 304.7 s, 317.0 s and 379.6 s in three runs
+     - 7.3 to 9.1, 7.6 at the median
+   * - DRC, LVS and extraction of the converter's cells
+     - 12
+     - 10.5 s, ``cdac_array`` alone
+     - 0.25
+
+The environment was made with an empty ``HOME``, so that pip downloaded every package. The sign-off runs were ``taskset -c 7 signoff run signoff/primitives.toml -j 1`` at commits 37010ef (379.6 s) and d32fb8b (317.0 s and 304.7 s), all SIGNOFF PASS. The deck of the reference corner was run just before each of them and just after the last two. Scaled by the mean of those neighbouring runs instead of the median, the three sign-off runs give 7.4, 8.0 and 8.1 core-minutes. The primitives sign-off is therefore at its allowance and exceeds it by up to 0.1 core-minutes (about 2%) within the spread of this machine. In the run at commit 37010ef the register benches took 195 s of it even in the short form, because each run has 41 clock pulses and a pulse of the extracted register costs 0.6 s (gated) to 1 s (plain). The setup and hold scans of the two flip-flop function benches took 116 s, and DRC, LVS and extraction of the twelve cells with the run's own work about 50 s. The full form of both register benches at three corners takes about 980 s here, five times the short form.
+
+The other parts of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
+
+CI under load
+-------------
+
+CI_UNDER_LOAD
+
+Early state
+-----------
+
+The figures below were taken on the design machine of eight cores before the allowances were stated in one-core time of the slowest machine, while the full-size capacitor array (``cdac_array``, 528 units and a ring of 96 dummy units) was the only laid-out cell of the converter. They are the record of that state and are not scaled. Until commit 1188d26 each bench set ``minutes`` to about twice a time measured there, which finding CR-2 showed too short for another machine of the same kind.
 
 .. list-table::
    :header-rows: 1
@@ -51,28 +185,4 @@ The CI budget allows 100 core-minutes, which is 60 minutes on a machine of two c
 
 Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only.
 
-Against the budget
-------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - part
-     - allowance (core-minutes)
-     - measured (core-minutes)
-   * - unit tests and build from source
-     - 4
-     - 0.4, 0.9 with the tests of the transistor primitives (261 tests, 53.8 s of core time, commit 63ca030), and 2.6 for the unit tests alone with the logic cells and the register study (469 tests, 158.5 s of core time, 66 s of it the extracted gated register's hand-count test, commit 4e43f69)
-   * - primitives sign-off
-     - 8
-     - 0.13, 0.42 with the six test cells of the transistor primitives (25.0 s of core time, commit 63ca030), and 11.2 with the logic cells and both study registers (2 min 20 s of wall time, commit 7f6ffc9)
-   * - DRC, LVS and extraction of the converter's cells
-     - 12
-     - 0.19, for ``cdac_array`` alone
-
-The full array fits its allowance with a wide margin, so no change to the CI form is needed for it. The primitives sign-off is over its allowance since the register study came in, because the power benches of the two study registers simulate about 600 extracted transistors for 3.15 us at each corner, one corner taking 1 to 1.5 minutes of one core, most of the run. The whole of CI took 5 min 34 s of wall time and 16.7 core-minutes at commit 748561e, against the 100 core-minutes of the budget, so the excess comes out of the margin that the converter's parts have not used yet. Two conversions in place of three in each register bench would save about a third of it. The other cells of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
-
-Bench time-outs
----------------
-
-Each bench sets ``minutes`` to about twice its measured time. The array weight bench runs in at most 0.43 s on one core and sets 0.02 minutes (1.2 s). Both sign-off configurations also passed with this setting on two cores that two other processes kept busy. The benches of the transistor primitives were timed on one core from the decks that sign-off wrote (commit 544e05d), on an idle machine and again with eight busy processes beside them. One sample of the pair offset bench took 0.31 s to 0.50 s and sets 0.03 minutes (1.8 s), because Python and ngspice start-up under a loaded CI machine can double it. One corner of the mirror ratio bench took 0.20 s to 0.37 s and sets 0.02 minutes. The ring check on ``nmos_pair_guarded`` took 0.17 s to 0.25 s and sets 0.02 minutes.
+Within the two-core run of ``signoff/sar_adc.toml``, DRC of ``cdac_array`` took 6.9 s, LVS 2.0 s and extraction 2.0 s. Magic's extraction of the array is fast because its parasitics are extracted as capacitance only. One run of the array weight bench took 0.31 s to 0.43 s on one core. The unit tests with the logic cells and the register study (469 tests, commit 4e43f69) took 158.5 s of core time there, 66 s of it the hand-count test on the full form of the extracted gated register, and the primitives sign-off with both study registers in their full form took 11.2 core-minutes (commit 7f6ffc9).
