@@ -164,8 +164,9 @@ def test_clock_pulses_in_the_measured_conversion(form, pulses):
 
 def test_short_form_flushes_before_its_first_burst():
     levels = bench.clock_levels(bench.FORMS["short"])
-    assert pulses_between(levels, 0, bench.FIRST_START) == 15
-    assert pulses_between(levels, bench.FIRST_START, bench.start_time(1) - bench.CLOCK_PERIOD) == 12
+    first_start = bench.start_time(0) - bench.CLOCK_PERIOD / 2
+    assert pulses_between(levels, 0, first_start) == 14
+    assert pulses_between(levels, first_start, bench.start_time(1) - bench.CLOCK_PERIOD) == 13
 
     # the clock stays low from the end of a burst to the next
     assert level_at(levels, bench.start_time(0) + 121e-9) == 0
