@@ -47,7 +47,7 @@ DECK = "register_power.sp"
 LOG = "register_power.log"
 DATA = "register_power.data"
 
-# a guard against a hung simulator only; sign-off's own time-out of the bench comes first
+# a guard against a hung simulator only
 TIMEOUT = 1800
 
 DATA_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
