@@ -130,7 +130,7 @@ The other parts of the converter, the transistor-level benches and the faults ar
 CI under load
 -------------
 
-CI_UNDER_LOAD
+``.ci/run`` on a clean clone of main at commit 6e223ec, with an empty ``HOME``, while four busy loops kept half of the eight cores busy, ended with exit status 0 in 4 min 19 s of wall time and 10.4 core-minutes (258.6 s, 602.4 s user and 20.5 s system). It made the environment, passed the 512 unit tests, signed off the primitives (SIGNOFF PASS) and left the converter SIGNOFF OPEN with only its pending rows open. Its core time is larger than the sum of the one-core runs above, because runs that share the machine slow each other down.
 
 Early state
 -----------
