@@ -1,9 +1,9 @@
 Run times
 =========
 
-The CI budget is 100 core-minutes, one hour on a machine of two cores, and every allowance in it is time on one core of the slowest machine seen (architecture, section CI). That machine ran one corner of the gated register's power bench, in the form that CI ran at commit 1188d26, in 3 min 3 s of one idle core (finding CR-2 of the review table). The times below were measured on 2026-12-22 on a machine of the same kind with eight cores, each command pinned to one core (``taskset -c 7``) with no other job on the machine. Core time is user plus system time of the whole command.
+The CI budget is 100 core-minutes, one hour on a machine of two cores, and every allowance in it is time on one core of the slowest machine seen (architecture, section CI). That machine ran one corner of the gated register's power bench, in the form that CI ran at commit 1188d26, in 3 min 3 s of one idle core (finding CR-2 of the review table). The times below were measured on 2026-12-22 on a machine of the same kind with eight cores, each command pinned to one core (``taskset -c 7``) with no other simulation or sign-off on the machine. Core time is user plus system time of the whole command.
 
-The deck of that corner, as sign-off wrote it at commit 1188d26, took 111.4, 112.3, 116.9, 124.7, 129.8, 136.6, 138.4 and 157.4 s on this machine over the day, so a run here varies by about 15% about its median. Times are scaled to the slowest machine by 183 s over the median of 127.3 s, a factor of 1.44. The time-outs are set with the fastest of these runs instead, a factor of 1.64, so that they hold five times the scaled time whichever run is taken.
+The deck of that corner, as sign-off wrote it at commit 1188d26, took 111.4, 112.3, 116.9, 124.7, 129.8, 136.6, 138.4 and 157.4 s on this machine over the day, from 12% below to 24% above their median. Times are scaled to the slowest machine by 183 s over the median of 127.3 s, a factor of 1.44. The time-outs are set with the fastest of these runs instead, a factor of 1.64, so that they hold five times the scaled time whichever run is taken.
 
 Bench time-outs
 ---------------
