@@ -97,7 +97,6 @@ def short_data(data=GOOD_DATA):
     return "".join(re.sub(r"^(b\d+)_3 ", r"\1_2 ", line) + "\n" for line in lines)
 
 
-
 SHORT_DATA = short_data()
 FORM_DATA = {"full": GOOD_DATA, "short": SHORT_DATA}
 
@@ -555,14 +554,13 @@ def register_entries(config):
 def test_configuration_runs_its_form(config, form):
     benches, _, _ = register_entries(config)
     assert sorted(benches) == ["register_gated_power", "register_plain_power"]
-    for name, entry in benches.items():
-        cell = entry["cell"]
-        assert entry["command"] == f"python3 benches/register_power.py {cell} --form {form}"
+    for entry in benches.values():
+        assert entry["command"] == f"python3 benches/register_power.py {entry['cell']} --form {form}"
 
 
 def test_both_configurations_hold_the_same_rows():
-    benches, rows, cells = register_entries("primitives.toml")
-    study_benches, study_rows, study_cells = register_entries("register_study.toml")
+    _, rows, cells = register_entries("primitives.toml")
+    _, study_rows, study_cells = register_entries("register_study.toml")
     assert sorted(rows) == sorted(study_rows) == ["register_gated_errors", "register_plain_errors"]
     for name, row in rows.items():
         assert {key: row[key] for key in ("figure", "max", "cell")} == \
