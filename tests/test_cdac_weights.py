@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -20,8 +21,13 @@ ERROR_LIMIT = 0.0022
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
+specification = importlib.util.spec_from_file_location("cdac_weights", BENCH)
+bench = importlib.util.module_from_spec(specification)
+sys.modules["cdac_weights"] = bench
+specification.loader.exec_module(bench)
 
-def run_bench(tmp_path, table, netlist, cell="cdac_case", header=HEADER, **environment):
+
+def run_bench(tmp_path, table, netlist, cell="cdac_case", header=HEADER, extra=(), **environment):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CASES / netlist),
@@ -31,7 +37,7 @@ def run_bench(tmp_path, table, netlist, cell="cdac_case", header=HEADER, **envir
             env.pop(name, None)
         else:
             env[name] = value
-    return subprocess.run([sys.executable, str(BENCH), str(CASES / table), cell], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, str(BENCH), str(CASES / table), cell, *extra], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -160,6 +166,17 @@ def test_fails_on_bad_input(tmp_path, table, netlist, environment, words):
     assert_fails(run_bench(tmp_path, table, netlist, **environment), words)
 
 
+@pytest.mark.parametrize("arguments", [[], ["pair.toml"], ["pair.toml", "cdac_case", "spare"]],
+                         ids=["none", "table_only", "extra"])
+def test_wrong_argument_count_is_a_usage_error(arguments):
+    with pytest.raises(bench.BenchError, match="usage: cdac_weights.py TABLE CELL"):
+        bench.main(["cdac_weights.py", *arguments])
+
+
+def test_extra_argument_fails_the_run(tmp_path):
+    assert_fails(run_bench(tmp_path, "pair.toml", "exact.spice", extra=["spare"]), "usage")
+
+
 def test_fails_without_ngspice(tmp_path):
     empty = tmp_path / "bin"
     empty.mkdir()
@@ -171,22 +188,23 @@ GOOD_LOG = "capacitance_bottom0 = 1.6e-14\ncapacitance_bottom1 = 8e-15\ncapacita
 
 @pytest.mark.parametrize("log, code, words", [
     (GOOD_LOG, 1, "ngspice exited with 1"),
+    (None, 0, "ngspice wrote no log"),
     ("Error: no such vector\n" + GOOD_LOG, 0, "ngspice reported errors"),
     (GOOD_LOG.replace("capacitance_bottom1", "capacitance_other"), 0, "no capacitance of net BOT0"),
     (GOOD_LOG.replace("8e-15", "nan"), 0, "not a positive finite number"),
     (GOOD_LOG.replace("1.6e-14", "-1.6e-14"), 0, "not a positive finite number"),
     (GOOD_LOG.replace("2.4e-14", "2.4e-14x"), 0, "not a number"),
-], ids=["exit", "error_line", "unparsed", "nan", "negative", "garbled_number"])
+], ids=["exit", "no_log", "error_line", "unparsed", "nan", "negative", "garbled_number"])
 def test_fails_on_bad_simulator_output(tmp_path, log, code, words):
     # nets are numbered in table order: BOT1 is bottom0 and BOT0 is bottom1
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
-    fake.write_text(f"#!{sys.executable}\n"
-                    "import sys\n"
-                    "log = sys.argv[sys.argv.index('-o') + 1]\n"
-                    f"open(log, 'w').write({log!r})\n"
-                    f"sys.exit({code})\n")
+    lines = [f"#!{sys.executable}", "import sys"]
+    if log is not None:
+        lines += ["log = sys.argv[sys.argv.index('-o') + 1]", f"open(log, 'w').write({log!r})"]
+    lines.append(f"sys.exit({code})")
+    fake.write_text("\n".join(lines) + "\n")
     fake.chmod(0o755)
     assert_fails(run_bench(tmp_path, "pair.toml", "exact.spice", PATH=str(folder)), words)
 

@@ -445,12 +445,20 @@ def test_good_data_file_reads():
     assert wave.crossing(VDD / 2, False, 0, 100) is None
 
 
+@pytest.mark.parametrize("start, end, found", [(4, 10, 5.0), (5, 10, None), (0, 5, 5.0), (0, 4, None)])
+def test_crossing_is_after_start_and_up_to_end(start, end, found):
+    # the waveform passes 1.0 at 5 ps
+    assert bench.Waveform([0.0, 2.0], 10).crossing(1.0, True, start, end) == found
+
+
 @pytest.mark.parametrize("name, words", [
     ("data_non_numeric", "not numeric"),
     ("data_truncated", "rows"),
     ("data_missing_column", "columns"),
     ("data_short_row", "fields"),
+    ("data_long_row", "has 3 fields, not 2"),
     ("data_off_grid", "off the grid"),
+    ("data_off_grid_just_past", "off the grid"),
     ("data_nan", "nan"),
     ("data_other_vector", "columns"),
     ("data_empty", "columns"),
@@ -459,6 +467,12 @@ def test_good_data_file_reads():
 def test_garbled_data_file_fails(name, words):
     with pytest.raises(bench.BenchError, match=re.escape(words)):
         bench.read_data(CASES / f"{name}.data", "v(y)", 100)
+
+
+def test_row_just_inside_the_grid_tolerance_reads():
+    # 0.005 ps off a 10 ps grid, where the tolerance is 0.01 ps
+    wave = bench.read_data(CASES / "data_off_grid_just_inside.data", "v(y)", 100)
+    assert wave.at(50) == pytest.approx(VDD / 2)
 
 
 def test_data_file_shorter_than_the_run_fails():
@@ -476,6 +490,11 @@ def test_log_with_an_error_fails(name):
         bench.check_log(CASES / f"{name}.out")
 
 
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice wrote no log"):
+        bench.check_log(tmp_path / "absent.out")
+
+
 # the bench against a stand-in simulator
 
 def write_data(path, wave, name):
@@ -488,8 +507,9 @@ def fake_ngspice(tmp_path, log, data=None, code=0):
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
-    lines = [f"#!{sys.executable}", "import shutil, sys", "from pathlib import Path",
-             "log = sys.argv[sys.argv.index('-o') + 1]", f"Path(log).write_text({log!r})"]
+    lines = [f"#!{sys.executable}", "import shutil, sys", "from pathlib import Path"]
+    if log is not None:
+        lines += ["log = sys.argv[sys.argv.index('-o') + 1]", f"Path(log).write_text({log!r})"]
     if data:
         lines.append(f"shutil.copy({str(data)!r}, Path(sys.argv[-1]).with_suffix('.data'))")
     lines.append(f"sys.exit({code})")
@@ -525,7 +545,8 @@ def test_stand_in_run_gives_figures(tmp_path, inverter_data):
     (GOOD_LOG, True, 1, "ngspice exited with 1"),
     ("Error: unknown subckt\n" + GOOD_LOG, True, 0, "ngspice reported errors"),
     (GOOD_LOG, False, 0, "no data file"),
-], ids=["exit", "error_line", "no_data"])
+    (None, True, 0, "ngspice wrote no log"),
+], ids=["exit", "error_line", "no_data", "no_log"])
 def test_stand_in_failures(tmp_path, inverter_data, log, data, code, words):
     path = fake_ngspice(tmp_path, log, inverter_data if data else None, code)
     assert_fails(run_bench(tmp_path, "inv", SCHEMATIC / "inv.spice", PATH=path), words)

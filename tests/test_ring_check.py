@@ -123,7 +123,9 @@ def test_garbled_marker_text(tmp_path, text):
 @pytest.mark.parametrize("case, words", [("no_device", "no diffusion under the marker"),
                                          ("no_poly", "no poly crosses the diffusion under the marker")])
 def test_marker_with_no_device(tmp_path, case, words):
-    assert_unreadable(check(write_case(case, tmp_path)), words)
+    result = check(write_case(case, tmp_path))
+    assert_unreadable(result, words)
+    assert result.stdout == ""
 
 
 def test_file_with_no_marker(tmp_path):
