@@ -4,12 +4,13 @@ PYTHON = $(VENV)/bin/python
 ENVIRONMENT = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-PRIMITIVES = cdac_test nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded shielded_route
+PRIMITIVES = cdac_test cdac_radix nmos_pair_interdigitated pmos_pair_centroid pmos_mirror nmos_pair_guarded shielded_route
 LOGIC = inv nand2 dff cgff
 REGISTERS = plain gated
 GDS = $(PRIMITIVES:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) $(REGISTERS:%=build/gds/sar_register_%.gds) \
 	build/gds/cdac_array.gds
-GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_array.spice \
+GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_radix.spice \
+	build/generated/cdac_array.spice \
 	$(REGISTERS:%=build/generated/sar_register_%.spice)
 LIBRARY = $(wildcard awatile/*.py)
 
@@ -30,11 +31,12 @@ build/generated/weights.toml: sar_adc/weights.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) sar_adc/weights.py --write $@
 
-build/generated/cdac_test.spice: schematic/cdac.py primitives/cdac_test.toml awatile/tables.py $(ENVIRONMENT)
+build/generated/cdac_test.spice build/generated/cdac_radix.spice: build/generated/%.spice: primitives/%.toml schematic/cdac.py \
+		awatile/capacitor_array.py awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
-	$(PYTHON) schematic/cdac.py cdac_test primitives/cdac_test.toml $@
+	$(PYTHON) schematic/cdac.py $* primitives/$*.toml $@
 
-build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/tables.py $(ENVIRONMENT)
+build/generated/cdac_array.spice: schematic/cdac.py sar_adc/weights.toml awatile/capacitor_array.py awatile/tables.py $(ENVIRONMENT)
 	@mkdir -p $(dir $@)
 	$(PYTHON) schematic/cdac.py cdac_array sar_adc/weights.toml $@
 
@@ -46,6 +48,8 @@ build/gds/%.gds: primitives/%.py $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/$*.py $@
 
 build/gds/cdac_test.gds: primitives/cdac_test.toml
+
+build/gds/cdac_radix.gds: primitives/cdac_radix.toml
 
 $(LOGIC:%=build/gds/%.gds): build/gds/%.gds: primitives/logic_cell.py $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) primitives/logic_cell.py $* $@

@@ -3,14 +3,22 @@ Capacitor array
 
 ``awatile.capacitor_array`` draws a common-centroid array of ``sky130_fd_pr__cap_mim_m3_1`` units for any weight table. Every unit is the kit's own 2 x 2 um device, drawn by Magic's generator through ``awatile.magic``, and the array is placed and wired with ``klayout.db``. The same weight table drives the layout and the schematic, so the two can only differ through a fault in one generator, which LVS finds.
 
-The converter uses the array as the capacitor DAC of each side (``cdac_array``, 528 units). The library's test cell ``cdac_test`` is a 4-bit binary array of 15 units.
+The converter uses the array as the capacitor DAC of each side (``cdac_array``, 528 units). The library's test cells are ``cdac_test``, a 4-bit binary array of 15 units, and ``cdac_radix``, a radix-1.8 array of 246 units (110, 61, 34, 19, 10, 6, 3, 2 and 1 units on B8 to B0, with B0 at the centre).
 
 Placement
 ---------
 
-The active units fill the smallest grid of odd width and odd height that holds them, as close to square as possible, and a ring of dummy units surrounds it. The net named as the LSB in the table takes the centre position. Every other net is placed in pairs that are mirrored through the centre, so its centroid is the centre of the array. The pairs are dealt out in order of their distance from the centre, each to the net that is furthest behind its share, so that every large weight is spread over all radii of the array.
+``capacitor_array.array(name, table, centre_net)`` returns the finished cell of a weight table, ready to write, and ``capacitor_array.netlist(name, table)`` returns its schematic, one kit MIM device for each net with ``m`` equal to its units. The table maps each bottom-plate net to its number of units, and the unit is the kit's 2 x 2 um device unless ``unit`` gives another side in um.
 
-A net with an odd count cannot be made of mirrored pairs alone. Two such nets with three or more units take a triple of positions whose offsets sum to zero and its mirror image, so both keep their centroid at the centre. A net of one unit is paired with another odd item at mirrored positions on the top and bottom edge of the active grid. A position that no unit fills (a spare) becomes a dummy and always sits on the bottom edge, so that the top-plate strap of its column is never interrupted.
+The active units fill an odd-by-odd grid, and a ring of dummy units surrounds it. The centre net of the table (the LSB of a converter) takes the centre position. Every other net is placed in pairs of positions mirrored through the centre, so its centroid is the centre of the array. The pairs are dealt out in order of their distance from the centre, each to the net that is furthest behind its share, so that every large weight is spread over all radii of the array.
+
+A net with an odd count cannot be made of mirrored pairs alone. It takes three positions whose offsets add up to zero, and mirrored pairs for the rest. Two such nets share the work, one taking the three positions and the other their mirror image. The centre net counts as such a net when its count is even, because one of its units is at the centre. When the number of such nets is odd, the largest of them takes the mirror image of three spare positions whose offsets add up to zero, one at the middle of a side of the grid and two on the top and bottom edges where the grid allows.
+
+A net of a single unit other than the centre net cannot keep its centroid at the centre, and one such net is allowed (the half-step unit of the converter). It takes the top edge of the centre column, with a spare at the mirrored position on the bottom edge. Where an odd number of odd nets needs balancing too, it is placed next to the centre instead, and two spares on the edges and the mirror image of all three positions, given to the largest odd net, balance it.
+
+A position that no unit fills (a spare) becomes a dummy. The spares of a column always form one run, so that the column's top-plate strap is cut at most once, and the remaining spares are placed in mirrored pairs on the top and bottom edges, outermost first. The grid is the smallest that holds such an arrangement, as close to square as possible. Up to 24 grids are tried, and grids more than twice as wide as high come last, for small tables that fit nothing squarer (a centre net of four units alone fits a single row of seven).
+
+A table is refused before anything is drawn, with a ``PlacementError`` that names its nets, when two or more nets other than the centre net have one unit each, or when the centre net has exactly two units, because no arrangement keeps those nets' centroids at the centre. The rule has no proof that every other table finds a grid among the 24. The unit tests place the tables of this document, radix-1.87 tables of 8 and 12 weights and 300 tables drawn with a fixed seed, and a table that found no grid would raise ``PlacementError`` as well.
 
 The converter's table of 528 units gives a grid of 23 x 23 positions with one spare.
 
@@ -38,6 +46,8 @@ The converter's table of 528 units gives a grid of 23 x 23 positions with one sp
 
 The half-step unit is the only net whose centroid is not the centre. It is a single unit, so a gradient moves it by a fraction of one unit's mismatch.
 
+The radix test table of 246 units gives a grid of 11 x 23 positions with seven spares. B7, B5 and B2 have odd counts, so B5 and B2 take a triple and its mirror image next to the centre, and B7 takes the mirror image of three spares at (11, 0), (-11, 5) and (0, -5). The other four spares are two mirrored pairs on the top and bottom edges.
+
 Layout
 ------
 
@@ -49,7 +59,7 @@ Every dummy unit has both plates on VSS. Magic's rules keep any metal 3 that is 
 - Each unit's plate is reached by a via stack beside its MIM and a metal 1 stub under the plate and the left side wire to the metal 2 track of its net. The tracks run down to metal 1 trunks below the array, and every trunk ends in a metal 2 pin on the left.
 - The trunks are a second shielded route, on metal 1 between grounded metal 1 side wires, under the metal 3 plane that joins the strips. Its side wires are tied to the plane through via1 and via2, except where a track comes down across them.
 - Every track and trunk ends at the last unit of its net, while the side wires and the plane run on.
-- The top plates are joined by a metal 4 strap down every column and a metal 4 join below the first active row. A short metal 4 strap along every row gap and one beside every unit's bottom-plate contact give every unit the same top-plate metal around it, including the units at the edge of the array. The strap beside the contacts keeps one metal 4 spacing (0.3 um) from them, so it lies mostly over the gap between the plates and the strip and not over the grounded strip, to keep the top plate's capacitance to ground down.
+- The top plates are joined by a metal 4 strap down every column and a metal 4 join below the first active row. A spare cuts the strap of its column. The part below it still reaches the join, and the part above it is joined to the nearest column without a spare by a metal 4 strap above the top active row. A short metal 4 strap along every row gap and one beside every unit's bottom-plate contact give every unit the same top-plate metal around it, including the units at the edge of the array. The strap beside the contacts keeps one metal 4 spacing (0.3 um) from them, so it lies mostly over the gap between the plates and the strip and not over the grounded strip, to keep the top plate's capacitance to ground down.
 - No bottom-plate wire runs under the top-plate metal without the metal 3 shield between them.
 
 .. list-table:: Geometry

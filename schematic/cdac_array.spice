@@ -1,4 +1,4 @@
-* cdac_array, written by schematic/cdac.py from its weight table, do not edit
+* cdac_array, written by awatile.capacitor_array.netlist from its weight table, do not edit
 .subckt cdac_array TOP BOT9 BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTP BOTH VSS
 XCBOT9 TOP BOT9 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=237
 XCBOT8 TOP BOT8 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=128
