@@ -10,6 +10,7 @@ class BenchError(Exception):
 
 
 def input_file(name):
+    """The file named by an environment variable of sign-off; refuses one that is unset or not a file."""
     value = os.environ.get(name)
     if not value:
         raise BenchError(f"environment variable {name} is not set")
@@ -20,6 +21,7 @@ def input_file(name):
 
 
 def run_folder():
+    """The run folder named by SIGNOFF_DIR."""
     value = os.environ.get("SIGNOFF_DIR")
     if not value:
         raise BenchError("environment variable SIGNOFF_DIR is not set")
@@ -30,6 +32,7 @@ def run_folder():
 
 
 def supply_voltage():
+    """The corner's supply voltage in V, from SIGNOFF_VDD; refuses one that is missing, no number or not positive."""
     value = os.environ.get("SIGNOFF_VDD")
     if not value:
         raise BenchError("environment variable SIGNOFF_VDD is not set")
@@ -54,6 +57,7 @@ def logical_lines(text):
 
 
 def subckt_ports(netlist, cell):
+    """The ports of a cell's .subckt line in a netlist, in order, the cell name matched in any case."""
     for line in logical_lines(netlist.read_text(errors="replace")):
         words = line.split()
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():

@@ -9,7 +9,7 @@ same height, so cells abut in rows.
 import math
 from dataclasses import dataclass, field
 
-from awatile.layout import snap
+from awatile.layout import CellBuilder, snap
 
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 WIDTH = {"n": 0.42, "p": 0.84}
@@ -93,24 +93,29 @@ class Cell:
 
 
 def height():
+    """Height of every cell in um, from the VSS rail centre to the VDD rail centre."""
     return snap(p_origin() + TAP_ABOVE_P)
 
 
 def track_y(row):
+    """Centre y in um of a channel track row, counted from the bottom."""
     return snap(FIRST_TRACK + row * TRACK_PITCH)
 
 
 def p_origin():
+    """The y in um at which the p-channel devices are placed."""
     return snap(track_y(TRACKS - 1) + P_ABOVE_TRACKS)
 
 
 def inv_plan():
+    """The plan of the inverter."""
     return Plan("inv", ("A", "Y", "VDD", "VSS"),
                 (Column(Device("VSS", "A", "Y"), Device("VDD", "A", "Y")),),
                 (("A",), ("Y",)))
 
 
 def nand2_plan():
+    """The plan of the NAND2."""
     return Plan("nand2", ("A", "B", "Y", "VDD", "VSS"),
                 (Column(Device("VSS", "A", "X"), Device("VDD", "A", "Y")),
                  Column(Device("X", "B", "Y"), Device("VDD", "B", "Y"))),
@@ -132,6 +137,7 @@ def latch_columns():
 
 
 def dff_plan():
+    """The plan of the transmission-gate flip-flop, rising edge."""
     clock = (
         Column(Device("VSS", "CK", "ckb"), Device("VDD", "CK", "ckb")),
         Column(Device("VSS", "ckb", "cki"), Device("VDD", "ckb", "cki")),
@@ -143,6 +149,7 @@ def dff_plan():
 
 
 def cgff_plan():
+    """The plan of the clock-gated flip-flop."""
     # the NAND2 of CK and EN is also the flip-flop's first clock inverter
     clock = (
         Column(Device("VSS", "EN", "x"), Device("VDD", "EN", "ckb")),
@@ -157,12 +164,25 @@ PLANS = {"inv": inv_plan, "nand2": nand2_plan, "dff": dff_plan, "cgff": cgff_pla
 
 
 def plan(name):
+    """The plan of a library cell by name; refuses a name that the library does not have."""
     if name not in PLANS:
         raise LogicError(f"no logic cell named {name!r}; the library has {', '.join(PLANS)}")
     return PLANS[name]()
 
 
+def cell(name, **options):
+    """A logic cell of the library (inv, nand2, dff or cgff) with its pins, as a CellBuilder ready to write.
+
+    options (kit, cache) go to the CellBuilder.
+    """
+    chosen = plan(name)
+    builder = CellBuilder(name, **options)
+    pins(builder, draw(builder, chosen))
+    return builder
+
+
 def column_x(index):
+    """Centre x in um of a column."""
     return snap(PITCH / 2 + index * PITCH)
 
 
@@ -177,6 +197,7 @@ def slots(column):
 
 
 def validate(plan):
+    """Refuse a plan with too many track rows, no column, an empty column or a device on the wrong rail."""
     if len(plan.rows) > TRACKS:
         raise LogicError(f"{plan.name}: {len(plan.rows)} track rows, the library has {TRACKS}")
     if not plan.columns:
@@ -243,6 +264,7 @@ def verticals(plan):
 
 
 def slot_x(index, slot):
+    """The x in um of the left terminal, gate or right terminal slot of a column."""
     return snap(column_x(index) + {"left": -SLOT, "gate": 0.0, "right": SLOT}[slot])
 
 
@@ -414,7 +436,7 @@ def draw(builder, plan):
 
 
 def frame(builder, width):
-    """Rails, taps, n-well and thick-oxide cover of a cell or a gap in a row."""
+    """Rails, taps, n-well and thick-oxide cover of a cell or a gap in a row, width in um."""
     top = height()
     builder.box("m1", 0.0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)
     builder.box("m1", 0.0, top - RAIL_WIDTH / 2, width, top + RAIL_WIDTH / 2)
@@ -433,6 +455,7 @@ def pins(builder, cell):
 
 
 def via1(builder, x, y):
+    """A via1 at (x, y) in um with the narrow metal pads of the channel."""
     # 0.055 um of metal beside the cut and 0.085 um along the track, so pads clear the bars of the next slot
     builder.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     builder.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
@@ -440,6 +463,7 @@ def via1(builder, x, y):
 
 
 def device_geometry(builder, cell):
+    """Diffusion, contact strips, gate contact and n-well of a logic device cell, in um."""
     diffusion = builder.shapes_of(cell, "diff")[0]
     strips = sorted((box for box in builder.shapes_of(cell, "m1")), key=lambda box: box[0])
     gates = [box for box in builder.shapes_of(cell, "li") if box[0] < 0 < box[2]]
@@ -451,7 +475,7 @@ def device_geometry(builder, cell):
 
 
 def tap_strip(builder, x1, x2, y, implant, width):
-    """A contacted tap from x1 to x2 under a rail centred on y, its implant across the whole width.
+    """A contacted tap from x1 to x2 under a rail centred on y, its implant across the whole width (all in um).
 
     Contacts sit at the same places in every column, so two rows that share a rail put theirs on top of
     each other whatever cells they hold.
@@ -512,7 +536,7 @@ def filler(builder, columns, cache):
 
 
 def row_y(row, y):
-    """A y of a cell's frame in row, rows alternately mirrored so that they share rails."""
+    """A y in um of a cell's frame in row, rows alternately mirrored so that they share rails."""
     if row % 2 == 0:
         return snap(row * height() + y)
     return snap((row + 1) * height() - y)
@@ -566,7 +590,7 @@ def terminals(cells, placed):
 def route(builder, nets, lanes, ports=()):
     """Wire every net's pin tracks together through metal 3 verticals and one metal 4 trunk.
 
-    nets maps a net to its pin tracks (y, x1, x2) on metal 2; lanes are the y of the trunks. A port
+    nets maps a net to its pin tracks (y, x1, x2) on metal 2; lanes are the y of the trunks, all in um. A port
     gets a trunk of at least PORT_LENGTH with its label on it.
     """
     windows = {}

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from awatile import rings
-from awatile.layout import bounding, snap
+from awatile.layout import CellBuilder, bounding, snap
 
 
 DEVICES = {
@@ -11,6 +11,9 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
+RAIL = {"nfet": "VSS", "pfet": "VDD"}
+GUARD = {"nfet": "VDD", "pfet": "VSS"}
+PATTERNS = ("interdigitated", "common_centroid")
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 DUMMY = None
@@ -31,6 +34,7 @@ class PairError(ValueError):
 
 
 def check_counts(counts):
+    """Refuse counts that name a device other than by one letter or give it less than one whole unit."""
     if not counts:
         raise PairError("a group needs at least one device")
     for name, count in counts.items():
@@ -104,6 +108,7 @@ class UnitGeometry:
 
 
 def unit_geometry(builder, cell):
+    """Diffusion, contact strips, gate pads and extent of a unit's device cell in um, strips and pads from the left."""
     diffusion = bounding(builder.shapes_of(cell, "diff"))
     strips, pads = [], []
     for box in builder.shapes_of(cell, "m1"):
@@ -129,6 +134,7 @@ class Group:
 
 
 def check_size(w, l, fingers):
+    """Refuse a finger width w or gate length l in um under the kit's minimum, or fingers under 1."""
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise PairError(f"a unit has a whole number of fingers, at least 1, not {fingers!r}")
     if w < MIN_WIDTH:
@@ -139,6 +145,8 @@ def check_size(w, l, fingers):
 
 def build_group(builder, kind, pattern, nets, body, w, l, fingers=2, origin=(0.0, 0.0)):
     """Place a pattern of units and wire every terminal to an m3 spine on the left of the group.
+
+    w is the finger width and l the gate length of a unit in um, and origin its lower left corner in um.
 
     nets maps each device name to its "gate", "drain" and "source" nets. Dummies, written as None in
     the pattern, have every terminal on the body net.
@@ -302,7 +310,7 @@ def pins(builder, group, skip=()):
 
 
 def cover(builder, box, margin=0.2):
-    """One thick-oxide marker over the whole cell, so that no hvi edge falls between devices."""
+    """One thick-oxide marker over box and margin beyond it (um), so that no hvi edge falls between devices."""
     builder.box("hvi", box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
@@ -326,3 +334,123 @@ def ring_pin(builder, ring, net):
     """A metal 1 pin at the left end of the bottom side of a ring."""
     side = ring.metal[0]
     builder.pin("m1", net, side[0], side[1], side[0] + 1.0, side[3])
+
+
+def check_kind(kind):
+    """Refuse a kind other than nfet or pfet."""
+    if kind not in DEVICES:
+        raise PairError(f"kind is nfet or pfet, not {kind!r}")
+
+
+def check_whole(what, value, least):
+    """Refuse a value that is not a whole number, or one under least."""
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise PairError(f"{what} must be a whole number of at least {least}, not {value!r}")
+
+
+def arrange(counts, pattern, rows, dummies):
+    """The pattern named interdigitated or common_centroid for these counts, with dummies at every row end."""
+    check_whole("dummies", dummies, 0)
+    if pattern == "interdigitated":
+        if rows != 1:
+            raise PairError(f"an interdigitated group has one row, not {rows!r}")
+        placed = interdigitated(counts)
+    elif pattern == "common_centroid":
+        placed = common_centroid(counts, rows)
+    else:
+        raise PairError(f"pattern is {' or '.join(PATTERNS)}, not {pattern!r}")
+    return with_dummies(placed, dummies)
+
+
+def pair_nets(gates, drains, source):
+    """Gate, drain and source nets of the sides A and B of a pair, from two gates and two drains."""
+    for what, names in (("gates", gates), ("drains", drains)):
+        if not isinstance(names, (list, tuple)) or len(names) != 2:
+            raise PairError(f"{what} names two nets, one for each side, not {names!r}")
+    return {side: {"gate": gate, "drain": drain, "source": source} for side, gate, drain in zip("AB", gates, drains)}
+
+
+def new_group(name, kind, w, l, fingers, counts, pattern, rows, dummies, nets, body, options):
+    """A new cell with a placed and wired group; every argument is checked before Magic is asked for a device."""
+    check_kind(kind)
+    check_size(w, l, fingers)
+    arranged = arrange(counts, pattern, rows, dummies)
+    builder = CellBuilder(name, **options)
+    group = build_group(builder, kind, arranged, nets, body, w=w, l=l, fingers=fingers)
+    return builder, group
+
+
+def differential_pair(name, kind, w, l, pattern="interdigitated", units=4, rows=1, dummies=1, fingers=2,
+                      gates=("GA", "GB"), drains=("DA", "DB"), source="S", body=None, substrate="VSS", **options):
+    """A differential pair in its body tie with a pin on every net, as a CellBuilder ready to write.
+
+    A unit is one device of fingers fingers, each w wide and l long in um, and each side has units of them.
+    pattern is interdigitated (one row) or common_centroid (one or two rows), with dummies units at both row
+    ends. body is VSS for nfet and VDD for pfet unless given, and a pfet pair has a p-tap ring on substrate
+    around its n-tap ring. options (kit, cache) go to the CellBuilder.
+    """
+    check_whole("units", units, 1)
+    check_kind(kind)
+    body = RAIL[kind] if body is None else body
+    nets = pair_nets(gates, drains, source)
+    builder, group = new_group(name, kind, w, l, fingers, {"A": units, "B": units}, pattern, rows, dummies, nets,
+                               body, options)
+    tied = body_tie(builder, group, body, substrate)
+    pins(builder, group)
+    cover(builder, tied[-1].outer)
+    return builder
+
+
+def mirror(name, kind, w, l, ratio=(1, 4), pattern="common_centroid", rows=1, dummies=1, fingers=2,
+           reference_net="IN", output_net="OUT", source=None, body=None, substrate="VSS", **options):
+    """A current mirror in its body tie with a pin on every net, as a CellBuilder ready to write.
+
+    The reference is diode-connected on reference_net, which is also the gate of the output, and ratio gives
+    the units of the reference and of the output. w and l are in um. source and body are VSS for nfet and VDD
+    for pfet unless given, and the other arguments are those of differential_pair.
+    """
+    if not isinstance(ratio, (list, tuple)) or len(ratio) != 2:
+        raise PairError(f"ratio gives the units of the reference and of the output, not {ratio!r}")
+    check_whole("the units of the reference", ratio[0], 1)
+    check_whole("the units of the output", ratio[1], 1)
+    check_kind(kind)
+    source = RAIL[kind] if source is None else source
+    body = RAIL[kind] if body is None else body
+    nets = {"A": {"gate": reference_net, "drain": reference_net, "source": source},
+            "B": {"gate": reference_net, "drain": output_net, "source": source}}
+    builder, group = new_group(name, kind, w, l, fingers, {"A": ratio[0], "B": ratio[1]}, pattern, rows, dummies,
+                               nets, body, options)
+    tied = body_tie(builder, group, body, substrate)
+    pins(builder, group)
+    cover(builder, tied[-1].outer)
+    return builder
+
+
+def guarded_pair(name, kind, w, l, pattern="common_centroid", units=4, rows=2, dummies=1, fingers=2,
+                 gates=("GA", "GB"), drains=("DA", "DB"), source="S", body=None, guard=None, required=2, **options):
+    """A differential pair in two rings of tap, every device marked for the ring check, as a CellBuilder.
+
+    An nfet pair sits in a p-tap ring on body (VSS) inside an n-well ring on guard (VDD). A pfet pair sits in a
+    filled n-tap ring on body (VDD) inside a p-tap ring on guard (VSS). The marker on the first unit of each
+    side asks for required rings. w and l are in um, and the other arguments are those of differential_pair.
+    """
+    check_whole("units", units, 1)
+    check_whole("required", required, 1)
+    check_kind(kind)
+    body = RAIL[kind] if body is None else body
+    guard = GUARD[kind] if guard is None else guard
+    nets = pair_nets(gates, drains, source)
+    builder, group = new_group(name, kind, w, l, fingers, {"A": units, "B": units}, pattern, rows, dummies, nets,
+                               body, options)
+    if kind == "nfet":
+        tap, = body_tie(builder, group, body)
+        outer = rings.ntap_ring(builder, tap.outer, guard, fill_well=False)
+        pins(builder, group)
+        ring_pin(builder, outer, guard)
+    else:
+        outer = body_tie(builder, group, body, substrate=guard)[-1]
+        pins(builder, group)
+    for side in group.devices:
+        rings.mark(builder, *group.units[side][0], required)
+    cover(builder, outer.outer)
+    return builder

@@ -36,15 +36,18 @@ class Device:
 
     @property
     def margin(self):
+        """Rings found less rings required."""
         return self.found - self.required
 
     def line(self):
+        """The report line of the device, with its position in um."""
         verdict = "ok" if self.margin >= 0 else "short"
         return (f"{self.file} {self.cell} at ({self.x:.3f}, {self.y:.3f}) um: "
                 f"rings found {self.found}, required {self.required}, {verdict}")
 
 
 def read_top(path):
+    """The layout of a GDS file and its one top cell; refuses a missing or unreadable file or several top cells."""
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
     with path.open("rb") as stream:
@@ -63,6 +66,7 @@ def read_top(path):
 
 
 def subcircuits(name):
+    """A netlist's path and the lower-case names of its subcircuits; refuses a missing file or one with none."""
     path = Path(name)
     if not path.is_file():
         raise CheckError(f"netlist {path}: no such file")
@@ -81,6 +85,7 @@ def flat(layout, top, name):
 
 
 def markers(layout, top):
+    """Every text on the marker layer, over the whole hierarchy."""
     index = layout.find_layer(*LAYERS["marker"])
     if index is None:
         return []
@@ -88,6 +93,7 @@ def markers(layout, top):
 
 
 def required_rings(text):
+    """N of a marker text 'rings N', or None unless the text has that form with N at least 1."""
     match = MARKER_TEXT.fullmatch(text)
     if not match or int(match.group(1)) < 1:
         return None
@@ -150,6 +156,7 @@ def check_file(name, netlist=None):
 
 
 def parse(arguments):
+    """The command line options."""
     parser = argparse.ArgumentParser(prog="python3 -m awatile.ring_check",
                                      description="Count the rings of tap around every marked device.")
     parser.add_argument("--netlist", help="the circuit under test: every top cell must be a .subckt of it")
@@ -158,6 +165,7 @@ def parse(arguments):
 
 
 def main(arguments):
+    """Check every file, print a line for each device and the least margin, and return the exit code."""
     options = parse(arguments)
     netlist = None
     if options.netlist is not None:
@@ -195,6 +203,7 @@ def main(arguments):
 
 
 def run():
+    """The command: main on sys.argv, with a crash reported and given its own exit code."""
     try:
         code = main(sys.argv[1:])
     except Exception as error:

@@ -51,19 +51,23 @@ class Ring:
 
 
 def to_units(value):
+    """A length in um as whole database units (nm)."""
     return int(round(value / DBU))
 
 
 def to_um(box):
+    """A box in database units as a box in um."""
     return tuple(round(value * DBU, 3) for value in box)
 
 
 def snap_out(box):
+    """A box in database units grown outward onto the 5 nm grid."""
     x1, y1, x2, y2 = box
     return (x1 // GRID * GRID, y1 // GRID * GRID, -(-x2 // GRID) * GRID, -(-y2 // GRID) * GRID)
 
 
 def grow(box, amount):
+    """A box grown by amount on every side."""
     x1, y1, x2, y2 = box
     return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
 
@@ -105,18 +109,21 @@ def contacts(tap, width, space):
 
 
 def layer_index(builder, name):
+    """The layer index of a drawing layer or an implant, by name."""
     if name in IMPLANTS:
         return builder.layout.layer(*IMPLANTS[name])
     return builder.layer(name)
 
 
 def draw(builder, name, boxes):
+    """Boxes in database units on one layer of the builder's current cell."""
     shapes = builder.top.shapes(layer_index(builder, name))
     for box in boxes:
         shapes.insert(kdb.Box(*box))
 
 
 def check_inner(inner):
+    """The box inner, given in um, in database units; refuses anything but four numbers with x1 < x2 and y1 < y2."""
     try:
         x1, y1, x2, y2 = (float(value) for value in inner)
     except (TypeError, ValueError):
@@ -127,6 +134,7 @@ def check_inner(inner):
 
 
 def check_gap(gap, least):
+    """A gap in um as database units, least when none is given; refuses a negative gap or one that is no number."""
     if gap is None:
         return to_units(least)
     if not isinstance(gap, (int, float)) or isinstance(gap, bool) or gap < 0:
@@ -135,6 +143,7 @@ def check_gap(gap, least):
 
 
 def tap_ring(builder, kind, inner, net, gap, implant):
+    """A contacted tap ring with its implant around inner (um), gap (database units) from inner to the tap."""
     cleared = check_inner(inner)
     hole = snap_out(grow(cleared, gap))
     width = to_units(TAP_WIDTH)
@@ -157,15 +166,18 @@ def tap_ring(builder, kind, inner, net, gap, implant):
 
 
 def ptap_ring(builder, inner, net, gap=None):
-    """A p-tap ring (tap and psdm) around inner, contacted up to metal 1 all the way round."""
+    """A p-tap ring (tap and psdm) around the box inner, contacted up to metal 1 all the way round.
+
+    inner and gap, from inner to the tap, are in um.
+    """
     return tap_ring(builder, "ptap", inner, net, check_gap(gap, PTAP_GAP), "psdm")
 
 
 def ntap_ring(builder, inner, net, fill_well=True, gap=None):
-    """An n-tap ring (tap and nsdm) in n-well around inner, contacted up to metal 1 all the way round.
+    """An n-tap ring (tap and nsdm) in n-well around the box inner, contacted up to metal 1 all the way round.
 
     With fill_well the n-well also covers inner, as the body tie of p-channel devices. Without it the
-    n-well is a strip under the ring only, the n-well guard ring around n-channel devices.
+    n-well is a strip under the ring only, the n-well guard ring around n-channel devices. inner and gap are in um.
     """
     gap = check_gap(gap, NTAP_FILLED_GAP if fill_well else NTAP_GAP)
     if not fill_well and gap < to_units(WELL_ENCLOSURE):

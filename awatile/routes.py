@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from awatile.layout import CellBuilder
+
 GRID = 5
 FINE = 10
 WIDE = 3000
@@ -31,6 +33,7 @@ CUTS = {
 ORDER = ["m1", "m2", "m3", "m4"]
 TIE_PITCH = 2000
 PLANE_MARGIN = 100
+PIN_LENGTH = 500
 
 
 class RouteError(ValueError):
@@ -38,14 +41,17 @@ class RouteError(ValueError):
 
 
 def nm(value):
+    """A length in um as whole nm."""
     return int(round(value * 1000))
 
 
 def um(value):
+    """A length in nm as um."""
     return value / 1000
 
 
 def round_up(value, step):
+    """value rounded up to a whole multiple of step."""
     return -(-value // step) * step
 
 
@@ -126,10 +132,12 @@ class Shield:
 
     @property
     def least_margin(self):
+        """The least plane_margin in um that encloses the last cut of a tie."""
         return um(least_margin(self))
 
     @property
     def least_tie_pitch(self):
+        """The least tie_pitch in um at which the cuts and pads of neighbouring ties keep their spacing."""
         return um(least_tie_pitch(self))
 
     @property
@@ -143,22 +151,26 @@ class Shield:
 
 
 def pad_sides(shield):
+    """Metals between the side wire and the plane, each with the side of its square tie pad in nm."""
     low, high = sorted((ORDER.index(shield.metal), ORDER.index(shield.plane)))
     return {ORDER[index]: pad_size(ORDER[index], [f"via{index}", f"via{index + 1}"]) for index in range(low + 1, high)}
 
 
 def least_margin(shield):
+    """The least plane margin in nm that encloses the last cut of a tie."""
     cut = CUTS[shield.cuts[-1]]
     return max(0, cut["enclosure"][shield.plane][0] - (nm(shield.side_width) - cut["size"]) // 2)
 
 
 def least_tie_pitch(shield):
+    """The least tie pitch in nm at which the cuts and pads of neighbouring ties keep their spacing."""
     pitches = [CUTS[cut]["size"] + CUTS[cut]["spacing"] for cut in shield.cuts]
     pitches += [side + METALS[metal]["spacing"] for metal, side in pad_sides(shield).items()]
     return max(pitches)
 
 
 def tie_inset(shield):
+    """Distance in nm from a run's end or corner to its nearest tie."""
     # every layer of the stack, the plane included, keeps its larger enclosure towards the end of the wire
     return max(CUTS[cut]["size"] // 2 + max(max(pair) for pair in CUTS[cut]["enclosure"].values())
                for cut in shield.cuts)
@@ -176,7 +188,10 @@ def side_offset(shield, count):
 
 
 def shield(metal, plane=None, **changes):
-    """A Shield with defaults that meet the kit's rules; the plane defaults to the metal above, or below m4."""
+    """A Shield with defaults that meet the kit's rules, changed by lengths in um.
+
+    The plane defaults to the metal above, or below m4.
+    """
     if metal not in METALS:
         raise RouteError(f"metal {metal!r} is none of {', '.join(ORDER)}")
     if plane is None:
@@ -226,18 +241,22 @@ class Route:
     shapes: list = field(default_factory=list)
 
     def boxes(self, layer, net=None):
+        """Boxes in um drawn on one layer, of one net when net is given."""
         return [box for each, box, owner in self.shapes if each == layer and (net is None or owner == net)]
 
 
 def left_normal(direction):
+    """The unit vector a quarter turn to the left of direction."""
     return (-direction[1], direction[0])
 
 
 def dot(first, second):
+    """The dot product of two vectors."""
     return first[0] * second[0] + first[1] * second[1]
 
 
 def directions(points):
+    """Unit steps of the segments between points in nm; refuses a zero-length, diagonal or reversing segment."""
     result = []
     for start, end in zip(points, points[1:]):
         dx, dy = end[0] - start[0], end[1] - start[1]
@@ -371,6 +390,7 @@ def tie_shapes(shield, centre):
 
 
 def spacing_of(layer):
+    """The spacing in nm of a metal or a via layer."""
     return METALS[layer]["spacing"] if layer in METALS else CUTS[layer]["spacing"]
 
 
@@ -388,7 +408,7 @@ def collides(shapes, others):
 
 
 def route(builder, points, signals, ground, shield, margins=None, avoid=(), lengths=None):
-    """Draw a shielded route along a Manhattan polyline of bundle centre points.
+    """Draw a shielded route along a Manhattan polyline of bundle centre points in um.
 
     Signals are listed from left to right as seen travelling from the first point. The plane reaches
     margins (left, right) beyond the side wires, the shield's plane_margin on both sides by default.
@@ -486,13 +506,48 @@ def route(builder, points, signals, ground, shield, margins=None, avoid=(), leng
 
 def horizontal(builder, x1, x2, y, signals, ground, shield, margins=None, avoid=(), lengths=None):
     """A straight run along y from the smaller x to the larger, signals listed from bottom to top,
-    margins (above, below)."""
+    margins (above, below), all in um."""
     start, end = sorted((x1, x2))
     return route(builder, [(start, y), (end, y)], tuple(signals)[::-1], ground, shield, margins, avoid, lengths)
 
 
 def vertical(builder, x, y1, y2, signals, ground, shield, margins=None, avoid=(), lengths=None):
     """A straight run along x from the smaller y to the larger, signals listed from left to right,
-    margins (left, right)."""
+    margins (left, right), all in um."""
     start, end = sorted((y1, y2))
     return route(builder, [(x, start), (x, end)], signals, ground, shield, margins, avoid, lengths)
+
+
+def end_pin(end, inward, width):
+    """The box of a pin over a wire of this width from its end towards inward, at most PIN_LENGTH (nm) long.
+
+    end, inward, width and the box are in um.
+    """
+    (x, y), (next_x, next_y) = [(nm(a), nm(b)) for a, b in (end, inward)]
+    length = min(PIN_LENGTH, abs(next_x - x) + abs(next_y - y))
+    half = nm(width) // 2
+    if next_y == y:
+        along = x + (length if next_x > x else -length)
+        box = (min(x, along), y - half, max(x, along), y + half)
+    else:
+        along = y + (length if next_y > y else -length)
+        box = (x - half, min(y, along), x + half, max(y, along))
+    return tuple(um(value) for value in box)
+
+
+def shielded_route(name, points, signals, ground="VSS", metal="m2", plane=None, margins=None, **settings):
+    """A cell that holds one shielded route with a pin at both ends of every signal and of the ground.
+
+    points are the bundle's centre points in um, signals are listed from left to right as seen from the first
+    point, and settings (width, pitch, gap, side_width, plane_margin, tie_pitch, in um) change the defaults of
+    shield(metal, plane). The ground pins are on the left side wire. Returns a CellBuilder ready to write.
+    """
+    chosen = shield(metal, plane, **settings)
+    builder = CellBuilder(name)
+    drawn = route(builder, points, signals, ground, chosen, margins)
+    ends = [(net, line, chosen.width) for net, line in drawn.tracks.items()]
+    ends.append((ground, drawn.sides[0], chosen.side_width))
+    for net, line, width in ends:
+        for end, inward in ((line[0], line[1]), (line[-1], line[-2])):
+            builder.pin(chosen.metal, net, *end_pin(end, inward, width))
+    return builder

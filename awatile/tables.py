@@ -9,6 +9,7 @@ class TableError(ValueError):
 
 
 def check_table(table, centre_net):
+    """Refuse an empty table, a count that is not a whole number of at least 1, or a centre net not in the table."""
     if not table:
         raise TableError("the weight table is empty")
     for net, count in table.items():

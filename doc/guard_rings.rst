@@ -59,6 +59,8 @@ The ring draws no label and no hvi. The cell that holds 5 V devices covers its w
    nwell = rings.ntap_ring(builder, ptap.outer, "VDD", fill_well=False)
    rings.mark(builder, -0.65, 0.0, 2)
 
+``pairs.guarded_pair(name, kind, w, l, ...)`` draws a whole differential pair in two rings, as ``nmos_pair_guarded`` has them, with the marker on the first unit of each side.
+
 Geometry
 ~~~~~~~~
 

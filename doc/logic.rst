@@ -10,27 +10,22 @@ The converter's logic runs at 3.3 V, which the 1.8 V standard cells of the kit c
      - ports
      - function
      - transistors
-     - width (um)
    * - ``inv``
      - A Y VDD VSS
      - Y = not A
      - 2
-     - 1.45
    * - ``nand2``
      - A B Y VDD VSS
      - Y = not (A and B), A on the n-channel device at VSS
      - 4
-     - 2.90
    * - ``dff``
      - D CK Q VDD VSS
      - transmission-gate D flip-flop, rising edge
      - 20
-     - 14.50
    * - ``cgff``
      - D CK EN Q VDD VSS
      - ``dff`` clocked by CK and EN
      - 22
-     - 15.95
 
 The flip-flop buffers its clock into ckb and cki. The master latch passes D while CK is low and holds it through an inverter and a feedback transmission gate while CK is high, and the slave does the reverse, so Q takes D at the rising edge. The clock-gated flip-flop is the same flip-flop with a NAND2 of CK and EN in place of its first clock inverter, so its ckb is low only while both are high. EN must change only while CK is low, otherwise the gated clock can carry a short pulse. With EN low the flip-flop sees no edge and holds Q. The schematics of record are ``schematic/inv.spice``, ``nand2.spice``, ``dff.spice`` and ``cgff.spice``.
 
@@ -42,10 +37,72 @@ A cell is a row of columns at a pitch of 1.45 um, the width of one kit device. E
 - Nets cross the channel on horizontal metal 2 tracks, six to a cell at a pitch of 0.48 um. A source or drain strip runs in metal 1 to the track of its net, and a gate in metal 1 from a contact on its poly pad. Where the n-channel and the p-channel terminal of a slot are on one net, one bar crosses the whole channel and has a via on every track of that net.
 - Where they are on two nets, the n-channel terminal must reach a lower track than the p-channel one. The transmission gates of the two latches take ckb and cki in opposite order, so ckb has two tracks, one below cki for the n-channel gates and one above it for the p-channel gates, joined by the full bars of ckb's own driver.
 - Sources on a rail run in metal 1 to the VSS rail at the bottom edge or the VDD rail at the top edge. Rails are 0.48 um wide and centred on the cell edge. A p-tap under VSS and an n-tap under VDD are contacted at the same places in every column, so two rows that share a rail put their contacts on top of each other.
-- One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where the n-tap stops 0.165 um inside them. One thick-oxide layer covers the cell. Every cell is 5.60 um high, so cells abut in rows.
+- One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where the n-tap stops 0.165 um inside them. One thick-oxide (hvi) box covers the cell.
 - Each port has a metal 2 track of at least 0.9 um, lengthened into free space on its row up to 2 um, where a via from above can land.
 
+A cell's pitch is 1.45 um wide for each column and 5.60 um high, from the centre line of the VSS rail to that of the VDD rail, and the cell's origin is the left end of the VSS rail's centre line. The pitch is what abuts. ``place_rows`` steps the cells of a row by the width of their pitch and the rows by 5.60 um, so neighbours in a row meet at their side edges and two rows share a rail. The drawn box is 0.50 um wider and 1.00 um higher than the pitch, because the hvi box reaches 0.25 um past each side and 0.50 um past the top and bottom edges. The n-well reaches past the sides and the top edge as well, and the rails, taps, tap implants and tap contacts are centred on the top and bottom edges and reach past them by up to half their width. Every other shape lies inside the pitch. Where cells abut, these shapes overlap the same layers of the neighbour, and the wells and rails that overlap are on the same supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - columns
+     - pitch (um)
+     - drawn box (um)
+   * - ``inv``
+     - 1
+     - 1.45 x 5.60
+     - 1.95 x 6.60
+   * - ``nand2``
+     - 2
+     - 2.90 x 5.60
+     - 3.40 x 6.60
+   * - ``dff``
+     - 10
+     - 14.50 x 5.60
+     - 15.00 x 6.60
+   * - ``cgff``
+     - 11
+     - 15.95 x 5.60
+     - 16.45 x 6.60
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - past each side (um)
+     - past the bottom edge (um)
+     - past the top edge (um)
+   * - hvi
+     - 0.25
+     - 0.50
+     - 0.50
+   * - n-well
+     - 0.165
+     - none
+     - 0.475
+   * - psdm (VSS tap) and nsdm (VDD tap)
+     - none
+     - 0.27
+     - 0.27
+   * - metal 1 rails
+     - none
+     - 0.24
+     - 0.24
+   * - tap
+     - none
+     - 0.145
+     - 0.145
+   * - li and the tap contacts
+     - none
+     - 0.085
+     - 0.085
+
+The boxes and overhangs were measured with ``klayout.db`` on ``build/gds/inv.gds``, ``nand2.gds``, ``dff.gds`` and ``cgff.gds``, as ``primitives/logic_cell.py`` writes them at commit ddc3e35, and are the same in all four cells.
+
 A cell is described by a ``Plan``: its ports, its columns (the n-channel and p-channel device of each, as left terminal, gate and right terminal) and the nets of each track row from the bottom up. ``draw`` refuses a plan whose tracks cannot be wired: a net without a track, an n-channel terminal that would have to cross a p-channel one in the same slot, tracks of one net that no bar joins, a gate and a terminal beside it with vias on the same track row (their metal 1 pads would be 0.135 um apart), a device on the wrong rail, or a port without room for its pin.
+
+``cell(name)`` draws one library cell with a pin on every port and returns the ``CellBuilder``, ready to write.
 
 Rows and wiring
 ---------------
@@ -215,4 +272,4 @@ One run of a corner took 0.85 s to 1.12 s for a gate (on the schematics). With t
 Tests
 ~~~~~
 
-``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with setup and hold scans in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The hold scan is tested on synthetic waveforms as well, with two unequal holds in both orders, the least clock-to-output delay taken from either direction and from either of two unequal captures, a margin just inside and just past its row, a pass at a lag of 0 and a failure at the longest lag. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled cases.
+``tests/test_logic_function.py`` runs the cells of record at tt, and wrong cells that must count errors: an inverter wired as a buffer, a NAND2 wired as a NOR2 and as an AND2, a flip-flop that captures on the falling edge of CK and a clock-gated flip-flop that ignores EN. The flip-flops run with setup and hold scans in 0.1 ns steps to keep each test to a few seconds. A flip-flop whose D passes through two inverters of L = 1 um is scanned in 10 ps steps from 0.6 ns and gives a setup of 0.35 ns for a rising D and 0.40 ns for a falling D. An output pin that is connected to nothing, a missing or extra port and a device that the kit does not have make the bench fail. The hold scan is tested on synthetic waveforms as well, with two unequal holds in both orders, the least clock-to-output delay taken from either direction and from either of two unequal captures, a margin just inside and just past its row, a pass at a lag of 0 and a failure at the longest lag. The selection of the worst figure, the scan and the level thresholds are tested on synthetic waveforms, and the readers of the data file and the log on garbled and missing cases, with rows just inside and just past the 0.01 ps tolerance of the time grid.

@@ -40,6 +40,8 @@ Layout
 
 A width below 0.42 um, a length below 0.5 um or a finger count that is not a whole number of at least one raises ``PairError`` before Magic runs. ``body_tie(builder, group, body)`` draws the body tie of a group, a p-tap ring for NMOS or a filled n-tap ring inside a p-tap ring (with its own VSS pin) for PMOS, and runs the spine of the body net down to the inner ring with ``tie``, which drops a via stack onto the ring's metal 1. ``ring_pin`` puts a metal 1 pin on a ring, ``pins`` puts a pin on the upper end of every spine, and ``cover`` draws one thick-oxide marker over the cell.
 
+``differential_pair(name, kind, w, l, ...)`` and ``mirror(name, kind, w, l, ratio=(1, 4), ...)`` make these calls in one, from the pattern to the cover, and return the finished ``CellBuilder``. The test cells are drawn with them.
+
 Symmetry of the wiring
 ~~~~~~~~~~~~~~~~~~~~~~
 

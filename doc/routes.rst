@@ -157,6 +157,8 @@ Drawing a route
 
 Points are in um on the 5 nm grid. ``ground`` is the net of the side wires and the plane. The helpers draw no pin or label, because a label on a plane that is not connected to the cell's ground would hide the open in extraction. The caller labels the ports and connects the plane to its ground.
 
+``shielded_route(name, points, signals, ground, metal, ...)`` draws one route alone in a new cell, with a pin at both ends of every signal and of the left side wire, and returns the ``CellBuilder``. The side wires are tied to the plane, so these pins are the ground of the cell.
+
 ``margins=(left, right)`` replaces the plane margin on each side of the direction of travel, which for ``horizontal`` is above and below and for ``vertical`` is left and right. Each margin must still enclose the ties.
 
 ``avoid`` lists boxes as ``(layer, (x1, y1, x2, y2))``, for wires that cross a side wire on a metal between it and the plane. A tie whose cut or pad on that layer would come closer than the layer's spacing to such a box is left out.

@@ -1,14 +1,10 @@
 import sys
 
 from awatile import logic
-from awatile.layout import CellBuilder
 
 
 def build(name):
-    builder = CellBuilder(name)
-    cell = logic.draw(builder, logic.plan(name))
-    logic.pins(builder, cell)
-    return builder
+    return logic.cell(name)
 
 
 if __name__ == "__main__":

@@ -1,24 +1,11 @@
 import sys
 
-from awatile import pairs, rings
-from awatile.layout import CellBuilder
-
-NETS = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
-RINGS = 2
+from awatile import pairs
 
 
 def build():
-    builder = CellBuilder("nmos_pair_guarded")
-    pattern = pairs.with_dummies(pairs.common_centroid({"A": 4, "B": 4}, rows=2))
-    group = pairs.build_group(builder, "nfet", pattern, NETS, "VSS", w=3.0, l=1.0)
-    tap, = pairs.body_tie(builder, group, "VSS")
-    well = rings.ntap_ring(builder, tap.outer, "VDD", fill_well=False)
-    pairs.pins(builder, group)
-    pairs.ring_pin(builder, well, "VDD")
-    for name in ("A", "B"):
-        rings.mark(builder, *group.units[name][0], RINGS)
-    pairs.cover(builder, well.outer)
-    return builder
+    return pairs.guarded_pair("nmos_pair_guarded", "nfet", w=3.0, l=1.0, pattern="common_centroid", units=4, rows=2,
+                              guard="VDD", required=2)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,10 @@
 import sys
 
 from awatile import pairs
-from awatile.layout import CellBuilder
-
-NETS = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
 
 
 def build():
-    builder = CellBuilder("nmos_pair_interdigitated")
-    pattern = pairs.with_dummies(pairs.interdigitated({"A": 4, "B": 4}))
-    group = pairs.build_group(builder, "nfet", pattern, NETS, "VSS", w=2.0, l=1.0)
-    ring, = pairs.body_tie(builder, group, "VSS")
-    pairs.pins(builder, group)
-    pairs.cover(builder, ring.outer)
-    return builder
+    return pairs.differential_pair("nmos_pair_interdigitated", "nfet", w=2.0, l=1.0, pattern="interdigitated", units=4)
 
 
 if __name__ == "__main__":

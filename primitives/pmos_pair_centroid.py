@@ -1,19 +1,11 @@
 import sys
 
 from awatile import pairs
-from awatile.layout import CellBuilder
-
-NETS = {"A": {"gate": "GA", "drain": "DA", "source": "S"}, "B": {"gate": "GB", "drain": "DB", "source": "S"}}
 
 
 def build():
-    builder = CellBuilder("pmos_pair_centroid")
-    pattern = pairs.with_dummies(pairs.common_centroid({"A": 4, "B": 4}, rows=2))
-    group = pairs.build_group(builder, "pfet", pattern, NETS, "VDD", w=5.0, l=1.0)
-    outer = pairs.body_tie(builder, group, "VDD")[-1]
-    pairs.pins(builder, group)
-    pairs.cover(builder, outer.outer)
-    return builder
+    return pairs.differential_pair("pmos_pair_centroid", "pfet", w=5.0, l=1.0, pattern="common_centroid", units=4,
+                                   rows=2)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from awatile import logic
-from awatile.layout import CellBuilder
+from awatile.layout import LABEL_DATATYPE, CellBuilder
 
 ROOT = Path(__file__).resolve().parents[1]
 D = logic.Device
@@ -42,6 +42,22 @@ def test_every_plan_validates(name):
 def test_unknown_cell_is_refused():
     with pytest.raises(logic.LogicError, match="no logic cell named 'xor2'"):
         logic.plan("xor2")
+
+
+def test_one_call_refuses_an_unknown_cell_before_magic_runs(tmp_path):
+    with pytest.raises(logic.LogicError, match="no logic cell named 'xor2'"):
+        logic.cell("xor2", cache=tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", sorted(logic.PLANS))
+def test_one_call_gives_every_port_a_label(tmp_path, name):
+    builder = logic.cell(name, cache=tmp_path)
+    texts = {shape.text_string for index in builder.layout.layer_indexes()
+             if builder.layout.get_info(index).datatype == LABEL_DATATYPE
+             for shape in builder.top.shapes(index).each() if shape.is_text()}
+    assert texts == set(logic.plan(name).ports)
 
 
 def test_flip_flop_splits_ckb_around_cki():

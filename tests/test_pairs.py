@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from awatile import pairs
-from awatile.layout import CellBuilder
+from awatile.layout import LABEL_DATATYPE, LAYERS, CellBuilder
 
 ROOT = Path(__file__).resolve().parents[1]
 PAIR = {"A": 4, "B": 4}
@@ -174,3 +174,75 @@ def test_two_row_pair_couples_alike_on_both_sides(cell):
     for first, second in (("DA", "DB"), ("GA", "GB")):
         totals = [sum(value for key, value in found.items() if net in key) for net in (first, second)]
         assert totals[0] == pytest.approx(totals[1], rel=0.01)
+
+
+# one call for each primitive
+
+def port_labels(builder):
+    found = set()
+    for index in builder.layout.layer_indexes():
+        if builder.layout.get_info(index).datatype == LABEL_DATATYPE:
+            found |= {shape.text_string for shape in builder.top.shapes(index).each() if shape.is_text()}
+    return found
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"pattern": "common_centroid", "units": 3, "rows": 2}, "odd counts"),
+    ({"pattern": "common_centroid", "units": 3, "rows": 1}, "odd counts"),
+    ({"units": 0}, "units must be a whole number of at least 1, not 0"),
+    ({"units": 2.0}, "units must be a whole number"),
+    ({"w": 0.41}, "below the kit's minimum of 0.42"),
+    ({"l": 0.49}, "below the kit's minimum of 0.5"),
+    ({"fingers": 0}, "at least 1"),
+    ({"pattern": "interdigitated", "rows": 2}, "one row"),
+    ({"pattern": "common_centroid", "rows": 3}, "one or two rows"),
+    ({"pattern": "centroid"}, "interdigitated or common_centroid"),
+    ({"dummies": -1}, "dummies must be a whole number of at least 0"),
+    ({"kind": "nmos"}, "nfet or pfet"),
+    ({"gates": "GA"}, "two nets"),
+    ({"drains": ("DA", "DB", "DC")}, "two nets"),
+])
+def test_differential_pair_refuses_before_magic_runs(tmp_path, changes, words):
+    arguments = {"kind": "nfet", "w": 2.0, "l": 1.0, **changes}
+    with pytest.raises(pairs.PairError, match=words):
+        pairs.differential_pair("refused", cache=tmp_path, **arguments)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"ratio": (1, 0)}, "units of the output must be a whole number of at least 1, not 0"),
+    ({"ratio": (0, 4)}, "units of the reference must be a whole number of at least 1, not 0"),
+    ({"ratio": (1, 3)}, "odd counts"),
+    ({"ratio": (1, 4), "rows": 2}, "odd counts"),
+    ({"ratio": (1, 4, 1)}, "ratio gives"),
+    ({"ratio": 4}, "ratio gives"),
+    ({"w": 0.41}, "below the kit's minimum of 0.42"),
+    ({"l": 0.49}, "below the kit's minimum of 0.5"),
+    ({"kind": "pmos"}, "nfet or pfet"),
+])
+def test_mirror_refuses_before_magic_runs(tmp_path, changes, words):
+    arguments = {"kind": "pfet", "w": 2.0, "l": 2.0, **changes}
+    with pytest.raises(pairs.PairError, match=words):
+        pairs.mirror("refused", cache=tmp_path, **arguments)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.kit
+def test_differential_pair_at_the_least_size_has_every_port(tmp_path):
+    builder = pairs.differential_pair("least", "pfet", w=0.42, l=0.5, units=1, cache=tmp_path)
+    assert port_labels(builder) == {"GA", "GB", "DA", "DB", "S", "VDD", "VSS"}
+    assert builder.layout.find_layer(*LAYERS["hvi"]) is not None
+
+
+@pytest.mark.kit
+def test_differential_pair_takes_its_net_names(tmp_path):
+    builder = pairs.differential_pair("named", "nfet", w=1.0, l=0.5, units=2, gates=("INP", "INN"),
+                                      drains=("OUTN", "OUTP"), source="TAIL", body="GND", cache=tmp_path)
+    assert port_labels(builder) == {"INP", "INN", "OUTN", "OUTP", "TAIL", "GND"}
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("kind, ports", [("nfet", {"IN", "OUT", "VSS"}), ("pfet", {"IN", "OUT", "VDD", "VSS"})])
+def test_mirror_has_every_port(tmp_path, kind, ports):
+    builder = pairs.mirror("mirror", kind, w=1.0, l=1.0, ratio=(2, 4), rows=2, cache=tmp_path)
+    assert port_labels(builder) == ports

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from awatile import rings
-from awatile.layout import DBU, LAYERS, CellBuilder
+from awatile import pairs, rings
+from awatile.layout import DBU, LABEL_DATATYPE, LAYERS, CellBuilder
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -185,3 +185,45 @@ def test_bad_marker_count_is_refused(required):
 def test_open_well_ring_keeps_its_well_out_of_inner():
     with pytest.raises(rings.RingError, match="at least 0.33"):
         rings.ntap_ring(CellBuilder("narrow"), INNER, "VDD", fill_well=False, gap=0.3)
+
+
+# a pair in its rings, in one call
+
+@pytest.mark.parametrize("changes, words", [
+    ({"units": 3}, "odd counts"),
+    ({"units": 0}, "units must be a whole number of at least 1, not 0"),
+    ({"w": 0.41}, "below the kit's minimum of 0.42"),
+    ({"l": 0.49}, "below the kit's minimum of 0.5"),
+    ({"required": 0}, "required must be a whole number of at least 1, not 0"),
+    ({"required": True}, "required must be a whole number"),
+    ({"kind": "nmos"}, "nfet or pfet"),
+])
+def test_guarded_pair_refuses_before_magic_runs(tmp_path, changes, words):
+    arguments = {"kind": "nfet", "w": 3.0, "l": 1.0, **changes}
+    with pytest.raises(pairs.PairError, match=words):
+        pairs.guarded_pair("refused", cache=tmp_path, **arguments)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("kind, ring_nets", [("nfet", {"VSS", "VDD"}), ("pfet", {"VDD", "VSS"})])
+def test_guarded_pair_meets_its_own_marker(tmp_path, kind, ring_nets):
+    builder = pairs.guarded_pair(f"guarded_{kind}", kind, w=1.0, l=0.5, units=2, cache=tmp_path / "cache")
+    path = builder.write(tmp_path / f"guarded_{kind}.gds")
+    result = ring_check(path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 3 and lines[-1] == "least_margin = 0"
+    assert all("rings found 2, required 2, ok" in line for line in lines[:2])
+    texts = {shape.text_string for index in builder.layout.layer_indexes()
+             if builder.layout.get_info(index).datatype == LABEL_DATATYPE
+             for shape in builder.top.shapes(index).each() if shape.is_text()}
+    assert texts == {"GA", "GB", "DA", "DB", "S"} | ring_nets
+
+
+@pytest.mark.kit
+def test_guarded_pair_asking_for_a_third_ring_fails_the_check(tmp_path):
+    builder = pairs.guarded_pair("guarded_short", "nfet", w=1.0, l=0.5, units=2, required=3, cache=tmp_path / "cache")
+    result = ring_check(builder.write(tmp_path / "guarded_short.gds"))
+    assert result.returncode == 1
+    assert "rings found 2, required 3, short" in result.stdout

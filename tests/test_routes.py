@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from awatile import routes
-from awatile.layout import DBU, CellBuilder
+from awatile.layout import DBU, LABEL_DATATYPE, PIN_DATATYPE, CellBuilder
 
 
 def region(route, layer, net=None):
@@ -298,3 +298,46 @@ def test_test_cell_rebuilds_byte_identical(tmp_path):
         path = builder.write(tmp_path / run / "shielded_route.gds")
         digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
     assert digests[0] == digests[1]
+
+
+# a route cell in one call
+
+def pins_and_labels(builder, layer):
+    metal = kdb.Region(builder.top.shapes(builder.layer(layer)))
+    pins = kdb.Region(builder.top.shapes(builder.layer(layer, PIN_DATATYPE)))
+    labels = builder.top.shapes(builder.layer(layer, LABEL_DATATYPE))
+    texts = [(shape.text_string, shape.text_pos) for shape in labels.each()]
+    return metal.merged(), pins, texts
+
+
+@pytest.mark.parametrize("points", [[(0, 0), (20, 0), (20, 10)], [(0, 0), (0.8, 0), (0.8, 6)], [(5, 0), (-5, 0)]])
+def test_route_cell_has_a_pin_at_both_ends_of_every_net(points):
+    builder = routes.shielded_route("bus", points, ["A", "B"], "VSS", "m2")
+    drawn = routes.route(CellBuilder("reference"), points, ["A", "B"], "VSS", routes.shield("m2"))
+    metal, pins, texts = pins_and_labels(builder, "m2")
+    assert (pins - metal).is_empty()
+    assert pins.count() == 6 and sorted(net for net, _ in texts) == ["A", "A", "B", "B", "VSS", "VSS"]
+
+    ends = {net: [line[0], line[-1]] for net, line in drawn.tracks.items()}
+    ends["VSS"] = [drawn.sides[0][0], drawn.sides[0][-1]]
+    for net, (first, last) in ends.items():
+        boxes = [pin for pin in pins.each() if any(pin.inside(point) for name, point in texts if name == net)]
+        assert len(boxes) == 2, net
+        for x, y in (first, last):
+            point = kdb.Point(round(x / DBU), round(y / DBU))
+            assert sum(box.bbox().contains(point) for box in boxes) == 1, (net, x, y)
+
+
+@pytest.mark.parametrize("arguments, changes, words", [
+    (([(0, 0), (10, 0)], []), {}, "at least one signal"),
+    (([(0, 0), (10, 0)], ["A", "VSS"]), {}, "must all differ"),
+    (([(0, 0), (10.0025, 0)], ["A"]), {}, "grid"),
+    (([(0, 0), (10, 0)], ["A"]), {"width": 0.13}, "under the m2 minimum"),
+    (([(0, 0), (10, 0)], ["A"]), {"plane": "m2"}, "another metal"),
+    (([(0, 0), (10, 0)], ["A"]), {"metal": "m5"}, "none of"),
+    (([(0, 0), (10, 0)], ["A"]), {"tie_space": 1.0}, "unknown shield settings"),
+    (([(0, 0), (0.3, 0)], ["A"]), {}, "minimum area"),
+])
+def test_route_cell_refuses_what_the_route_refuses(arguments, changes, words):
+    with pytest.raises(routes.RouteError, match=words):
+        routes.shielded_route("bad", *arguments, **changes)
