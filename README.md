@@ -15,7 +15,7 @@ On a fresh machine, from the repository root:
 
 Both commands make the virtual environment `.venv` with `/usr/bin/python3` (the variable `BASE_PYTHON` names another interpreter) when it is missing or older than `requirements.txt` or `pyproject.toml`, install the pinned packages into it and install `awatile` into it as an editable package. `.ci/run` installs the Debian packages that this needs (`make` and `python3-venv`), checks that the tools below are on `PATH`, runs `make test` and prints `signoff/pending`.
 
-The library alone installs with `pip install .` from the repository root, which gives the package `awatile` and its dependency on KLayout's Python module. The converter's scripts, benches and studies are not part of the package and run from the checkout.
+The library alone installs with `pip install .` from the repository root, which gives the package `awatile` and its dependency on KLayout's Python module. The getting started document (`doc/getting_started.rst`) gives one short script for each primitive, each calling one function that returns the finished cell, and the document on signing off a cell (`doc/own_cell.rst`) gives a minimal sign-off configuration for a cell of one's own. The converter's scripts, benches and studies are not part of the package and run from the checkout.
 
 ## Tools
 
