@@ -141,6 +141,48 @@ The test array was measured by ``signoff run signoff/primitives.toml`` (2026-12-
      - 13.85
      - 13.85
 
+The radix test array was measured by ``signoff run signoff/primitives.toml`` on the source of commit f1026a4 (2026-12-23, SIGNOFF PASS). Its largest error is B4's at every corner.
+
+.. list-table:: cdac_radix
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit capacitance (fF)
+     - 10.458
+     - 12.452
+     - 8.730
+   * - B8 (110 units)
+     - 109.9999
+     - 109.9999
+     - 109.9999
+   * - B7 (61 units)
+     - 60.9993
+     - 60.9994
+     - 60.9991
+   * - B4 (10 units)
+     - 10.0007
+     - 10.0006
+     - 10.0009
+   * - B1 (2 units)
+     - 1.9994
+     - 1.9995
+     - 1.9993
+   * - B0 (1 unit, centre)
+     - 1.0001
+     - 1.0001
+     - 1.0001
+   * - largest error (units), at most 0.0022
+     - 0.0007
+     - 0.0006
+     - 0.0009
+   * - top plate to ground (fF)
+     - 173.0
+     - 173.0
+     - 173.0
+
 The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_weights`` (2026-12-22, commit 033517d). No row of the specification applies to the array before calibration, so these figures are recorded and gate nothing.
 
 .. list-table:: cdac_array
@@ -181,4 +223,4 @@ The converter's array was measured by ``signoff sim signoff/sar_adc.toml array_w
 
 The largest error of the full array is BOT9's, 0.0014 units at ff_cold, far below the standard deviation of the MSB's random mismatch (0.0022 x 237 ^ 0.5 = 0.034 units). Before the bottom-plate routes had side wires, it was 0.082 units, and the coupling of a unit's wiring to TOP ranged from 1.150 fF (BOT0) to 1.215 fF (BOTH) over the nets. It now ranges from 1.210 fF to 1.214 fF (the extracted netlists of ``signoff extract signoff/sar_adc.toml cdac_array`` at commits df22eee and 033517d). The side wires add capacitance from the bottom plates to ground, 1,386 fF over all nets of the array against 1,237 fF before, most of it on BOT9 (520 fF), whose track is the first of every column and runs beside a side wire. The shielded routes document compares both arrays before and after the move.
 
-The areas given by sign-off are 1,200 um2 for ``cdac_test`` and 26,045 um2 for ``cdac_array``.
+The areas given by sign-off are 1,200 um2 for ``cdac_test``, 12,649 um2 for ``cdac_radix`` and 26,045 um2 for ``cdac_array``.

@@ -263,3 +263,13 @@ Found while building
      - ``power`` margin (135 uW budgeted against 200 uW)
      - None yet, because ``sar_logic`` is not built. It must clock each sequence flip-flop only while its own step or the one before it is high, or shorten the clock trunks, and the row ``awatile:cell:sar_logic`` names the figure.
      - Planned: ``convert.power_uw`` of the converter. The study's figures and hand count are in the clock-gated register document.
+   * - AW-10
+     - The array generator dealt a spare to the top and the bottom edge of one column for some binary tables. The units between them then had a top-plate strap that reached neither the join below the array nor the join above it. The 5-bit binary table placed this way failed LVS with two unmatched top-plate nets of two units each (``signoff run --only drc,lvs`` on the generator of commit ddc3e35, in a scratch project). No test cell had such a table, so no sign-off run had seen it.
+     - open top plate of an array as drawn
+     - The spares of a column always form one run, and the part of a column above a spare is joined to the nearest column without a spare. The same 5-bit table and a 7-bit one pass DRC and LVS with the new generator (the same scratch project).
+     - ``tests/test_capacitor_array.py`` (one run of spares in every column of every placed table) and DRC and LVS of ``cdac_test``, ``cdac_radix`` and ``cdac_array``.
+   * - AW-11
+     - The array generator refused ordinary tables. The radix-1.8 table of 246 units (three odd counts besides the centre net) and the small tables {3, 4, 1} and {8, 1, 1} stopped it with an internal count mismatch, and {3, 5, 7, 1} found no room for a mirrored triple. It dealt the spares and the odd nets' units in pairs, so an odd number of odd items had nowhere to go.
+     - a user's array cannot be drawn
+     - An odd count of odd nets is balanced by three spares whose offsets add up to zero, a single unit beside the centre net by a spare at its mirror position, and larger grids are tried when the smallest cannot hold the arrangement. Tables that have no arrangement (two single-unit nets besides the centre net, or a centre net of two units) are refused by name before anything is drawn.
+     - ``tests/test_capacitor_array.py`` and the row ``cdac_radix_weight_error`` of the radix-1.8 test array.

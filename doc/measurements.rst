@@ -8,7 +8,7 @@ The deck of that corner, as sign-off wrote it at commit 1188d26, took 111.4, 112
 Bench time-outs
 ---------------
 
-A bench's ``minutes`` only guards against a hung run. It is at least five times the bench's slowest run here scaled by 1.64, rounded up, and never under one minute. The runs are the commands and decks that ``signoff run`` wrote at commit 37010ef, run again one at a time. The benches have not changed since in a way that moves their time.
+A bench's ``minutes`` only guards against a hung run. It is at least five times the bench's slowest run here scaled by 1.64, rounded up, and never under one minute. The runs are the commands and decks that ``signoff run`` wrote at commit 37010ef, run again one at a time. The benches have not changed since in a way that moves their time. The radix test array's weight bench was run the same way from the files of a sign-off run on the source of commit f1026a4.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,12 @@ A bench's ``minutes`` only guards against a hung run. It is at least five times 
      - 3 corners
      - 0.36
      - 0.59
+     - 1
+   * - ``cdac_radix_weights``
+     - primitives
+     - 3 corners
+     - 0.38
+     - 0.62
      - 1
    * - ``pair_offset``
      - primitives
@@ -112,18 +118,20 @@ Against the budget
      - slowest machine, by 1.44 (core-minutes)
    * - unit tests and build from source
      - 4
-     - 148.4 s: the environment 8.3 s, ``make`` from an empty ``build/`` 7.6 s, the unit tests 132.5 s (512 tests)
-     - 3.6
+     - 200.9 s: the environment 8.3 s (commit 37010ef), ``make`` from an empty ``build/`` and an empty device cache 9.3 s, the unit tests 183.3 s (640 tests, commit 1c8dbc9)
+     - 4.8, and 4.3 by the neighbouring reference runs
    * - primitives sign-off
      - 8
-     - 304.7 s, 317.0 s and 379.6 s in three runs
-     - 7.3 to 9.1, 7.6 at the median
+     - 402.0 s (13 cells, commit 1c8dbc9), after 304.7 s, 317.0 s and 379.6 s for 12 cells at commits 37010ef and d32fb8b
+     - 9.6, and 7.9 by the neighbouring reference runs
    * - DRC, LVS and extraction of the converter's cells
      - 12
      - 10.5 s, ``cdac_array`` alone
      - 0.25
 
 The environment was made with an empty ``HOME``, so that pip downloaded every package. The sign-off runs were ``taskset -c 7 signoff run signoff/primitives.toml -j 1`` at commits 37010ef (379.6 s) and d32fb8b (317.0 s and 304.7 s), all SIGNOFF PASS. The deck of the reference corner was run just before each of them and just after the last two. Scaled by the mean of those neighbouring runs instead of the median, the three sign-off runs give 7.4, 8.0 and 8.1 core-minutes. The primitives sign-off is therefore at its allowance and exceeds it by up to 0.1 core-minutes (about 2%) within the spread of this machine. In the run at commit 37010ef the register benches took 195 s of it even in the short form, because each run has 41 clock pulses and a pulse of the extracted register costs 0.6 s (gated) to 1 s (plain). The setup and hold scans of the two flip-flop function benches took 116 s, and DRC, LVS and extraction of the twelve cells with the run's own work about 50 s. The full form of both register benches at three corners takes about 980 s here, five times the short form.
+
+The runs at commit 1c8dbc9 were made on 2026-12-23 with ``HOME`` set to an empty folder, so that Magic drew every device cell into a fresh cache, and the reference deck took 151.0 s before the unit tests, 137.0 s between them and the sign-off, and 173.0 s after it. Scaled by the mean of the neighbouring reference runs, the unit tests and the build take 4.3 core-minutes and exceed their allowance of 4 by about 6%, and the primitives sign-off takes 7.9 core-minutes. Scaled by the median, both exceed their allowances. The unit tests grew by 128 tests with the library's one-call primitives, its user cache and the capacitor array's placement rule, and the test that signs off a cell of one's own outside the repository takes 17.6 s of it. The primitives sign-off grew by the radix test array (246 units).
 
 The other parts of the converter, the transistor-level benches and the faults are not built yet, and the time of one transistor-level conversion of the extracted converter, the second early measurement, cannot be taken until the converter is assembled.
 
