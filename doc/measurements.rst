@@ -140,6 +140,8 @@ CI under load
 
 ``.ci/run`` on a clean clone of main at commit 6e223ec, with an empty ``HOME``, while four busy loops kept half of the eight cores busy, ended with exit status 0 in 4 min 19 s of wall time and 10.4 core-minutes (258.6 s, 602.4 s user and 20.5 s system). It made the environment, passed the 512 unit tests, signed off the primitives (SIGNOFF PASS) and left the converter SIGNOFF OPEN with only its pending rows open. Its core time is larger than the sum of the one-core runs above, because runs that share the machine slow each other down.
 
+The same run at commit 77638f4, with the library's one-call primitives, its user cache and the radix test array, ended with exit status 0 in 6 min 8 s of wall time and 13.6 core-minutes (367.7 s, 784.8 s user and 28.7 s system). It passed 640 unit tests, signed off the primitives (SIGNOFF PASS, 13 cells) and left the converter SIGNOFF OPEN with only its pending rows open.
+
 Early state
 -----------
 
