@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -86,18 +85,10 @@ def environment(target, cache):
 
 
 @pytest.fixture(scope="module")
-def installed(tmp_path_factory):
+def installed(tmp_path_factory, pip_installed):
     """The package installed by pip into a target folder, and a cache of device cells shared by the scripts."""
     base = tmp_path_factory.mktemp("getting_started")
-    source = base / "source"
-    source.mkdir()
-    for name in ("pyproject.toml", "README.md"):
-        shutil.copy(ROOT / name, source)
-    shutil.copytree(ROOT / "awatile", source / "awatile", ignore=shutil.ignore_patterns("__pycache__"))
-    target = base / "site"
-    subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--disable-pip-version-check",
-                    "--no-deps", "--no-build-isolation", "--no-index", "--target", str(target), str(source)],
-                   check=True, capture_output=True, text=True, timeout=300)
+    target = pip_installed
 
     # the venv also holds the checkout as an editable install, which must not be the one imported
     process = subprocess.run([sys.executable, "-c", "import awatile; print(awatile.__file__)"], cwd=base,

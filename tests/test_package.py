@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from importlib import metadata
@@ -34,16 +33,8 @@ def test_checkout_is_not_on_the_path_outside_it(tmp_path):
     assert "No module named 'sar_adc'" in process.stderr
 
 
-def test_pip_install_gives_the_package_and_its_dependency(tmp_path):
-    source = tmp_path / "source"
-    source.mkdir()
-    for name in ("pyproject.toml", "README.md"):
-        shutil.copy(ROOT / name, source)
-    shutil.copytree(ROOT / "awatile", source / "awatile", ignore=shutil.ignore_patterns("__pycache__"))
-    target = tmp_path / "site"
-    subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--disable-pip-version-check",
-                    "--no-deps", "--no-build-isolation", "--no-index", "--target", str(target), str(source)],
-                   check=True, capture_output=True, text=True, timeout=300)
+def test_pip_install_gives_the_package_and_its_dependency(tmp_path, pip_installed):
+    target = pip_installed
 
     elsewhere = tmp_path / "elsewhere"
     elsewhere.mkdir()
