@@ -8,7 +8,7 @@ PRIMITIVES = cdac_test cdac_radix nmos_pair_interdigitated pmos_pair_centroid pm
 LOGIC = inv nand2 dff cgff
 REGISTERS = plain gated
 GDS = $(PRIMITIVES:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) $(REGISTERS:%=build/gds/sar_register_%.gds) \
-	build/gds/cdac_array.gds
+	build/gds/cdac_array.gds build/gds/sample_dac.gds
 GENERATED = build/generated/weights.toml build/generated/cdac_test.spice build/generated/cdac_radix.spice \
 	build/generated/cdac_array.spice \
 	$(REGISTERS:%=build/generated/sar_register_%.spice)
@@ -59,6 +59,10 @@ $(REGISTERS:%=build/gds/sar_register_%.gds): build/gds/sar_register_%.gds: primi
 
 build/gds/cdac_array.gds: sar_adc/cdac_array.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
 	$(PYTHON) sar_adc/cdac_array.py $@
+
+build/gds/sample_dac.gds: sar_adc/sample_dac.py sar_adc/sampler_bootstrap.py sar_adc/sampler_switches.py \
+		sar_adc/sampler_channel.py sar_adc/weights.toml $(LIBRARY) $(ENVIRONMENT)
+	$(PYTHON) sar_adc/sample_dac.py $@
 
 # -k runs the unit tests and both sign-offs even when one of them fails, and the target still fails
 test: all

@@ -1,0 +1,2 @@
+* stand-in header: the supply parameter that sign-off passes, and no models
+.param vdd=3.3
