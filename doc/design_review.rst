@@ -273,3 +273,28 @@ Found while building
      - a user's array cannot be drawn
      - An odd count of odd nets is balanced by three spares whose offsets add up to zero, a single unit beside the centre net by a spare at its mirror position, and larger grids are tried when the smallest cannot hold the arrangement. Tables that have no arrangement (two single-unit nets besides the centre net, or a centre net of two units) are refused by name before anything is drawn.
      - ``tests/test_capacitor_array.py`` and the row ``cdac_radix_weight_error`` of the radix-1.8 test array.
+   * - AW-12
+     - The first top-plate switch between the plates was a transmission gate of 4 and 8 um (L = 1 um), a differential time constant of about 16 ns at ss_hot, inside the 20 ns that the architecture allows. The schematic of ``sample_dac`` then held a third harmonic of -68.8 dBc at ff_cold in the dynamic bench's record, 0.8 dB inside the row, although the architecture expects a linear error only from these switches. An ideal source in place of the bootstrap circuit, or ideal switches in place of the top-plate switches, each removed it (-104 and -102 dBc), and a larger bootstrap capacitor or larger VCM gates did too. The mechanism was not isolated.
+     - ``sampler_sfdr`` at ff_cold, with no margin
+     - The switch between the plates is 16 and 32 um, and each switch to VCM 8 and 16 um. The schematic then gives -102 to -96 dBc at the three corners, and the extracted cell an SFDR of 94.2 to 95.6 dB.
+     - The dynamic bench at three corners in ``signoff/sar_adc.toml``. The figures are in the sampler document.
+   * - AW-13
+     - At the end of tracking ZG follows CB down, so MSW keeps the bootstrap capacitor on G while MG2 and MG1 pull G to VSS. With MSW at 8 um the capacitor lost about 2 pC a side every period (CT fell to 2.49 V at tt in the schematic), and the extracted ``sample_dac`` took 17.3 uW at tt and 18.6 uW at ss_hot from VDDA, over the 15 uW of the bootstrap circuits and sampling clocks in the power budget.
+     - ``power`` margin
+     - MSW is 2 um. CT now falls to 2.92 V, the extracted cell takes 11.3 to 11.4 uW at the three corners, and the SFDR of the schematic stays above 95 dB.
+     - ``sampler_power_uw`` of the dynamic bench, printed without a row, and the hand check in the sampler document. The converter's row ``power`` comes with the convert bench.
+   * - AW-14
+     - The first layout of ``sample_dac`` left the shields of the input and boosted-gate routes floating. LVS cannot see it, because a shield connects no device, and the extracted netlist showed G coupled by 13.5 fF to a net named after a metal 1 shape.
+     - the shield of the boosted gate and the input does not shield
+     - The plane of each route is widened on one side and tied by a metal 3 line to the VSS trunk.
+     - The extracted netlist of ``sample_dac`` in the sign-off run of commit 1c81014 has no net named after a shape. No test checks it.
+   * - AW-15
+     - The first stress bench built its probes from ngspice variables (``v(xdut.xboot{$side}.ct)``). Sign-off maps the schematic's inner names onto the flattened extracted netlist only where they are written out, so every inner probe was an ngspice error on the extracted cell and the row was not measured, while the same deck passed on the schematic.
+     - ``boot_stress`` cannot be measured after extraction
+     - Every probe is written out for both sides.
+     - ``tests/test_sampler_benches.py`` (every net of every bootstrap device and every bottom plate probed on both sides) and the stress bench in the sign-off run.
+   * - AW-16
+     - The one-unit nets B0 and BH of each side have identical circuits, so LVS matches them without telling which is which, and the extraction named them after their position. The stress bench could not probe them.
+     - ``boot_stress`` cannot be measured after extraction
+     - The 24 bottom-plate nets carry labels without pins in the top cell of ``sample_dac``.
+     - The stress bench in the sign-off run, which probes all 24 bottom plates.

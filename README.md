@@ -2,7 +2,7 @@
 
 awatile is a Python library that turns the SKY130 device generators of Magic into reusable layout primitives, and a 10-bit, 1 MS/s, 3.3 V fully differential asynchronous SAR ADC built from them. Every layout and netlist is rebuilt from source. Magic draws each kit device with the PDK's own generator, and `klayout.db` places and wires the devices into one composite cell for each generator script.
 
-The library comes first. Its primitives are the common-centroid array of `cap_mim_m3_1` units with a dummy ring, which is also the capacitor DAC of the converter, interdigitated and common-centroid transistor pairs and mirrors, guard rings with their ring check, shielded routes, and 3.3 V logic cells in 5 V devices with the clock-gated SAR register study that compares two registers built from them. Each has a test cell in `signoff/primitives.toml`. The blocks of the converter that are not built yet are listed in `signoff/pending`.
+The library comes first. Its primitives are the common-centroid array of `cap_mim_m3_1` units with a dummy ring, which is also the capacitor DAC of the converter, interdigitated and common-centroid transistor pairs and mirrors, guard rings with their ring check, shielded routes, and 3.3 V logic cells in 5 V devices with the clock-gated SAR register study that compares two registers built from them. Each has a test cell in `signoff/primitives.toml`. The converter's first block, `sample_dac`, holds both capacitor arrays with their bootstrapped input switches, switches to VCM and top-plate switches, and is signed off in `signoff/sar_adc.toml` with its sampler SFDR and bootstrap stress benches (`doc/sample_dac.rst`). Its switches to the references, and the blocks of the converter that are not built yet, are listed in `signoff/pending`.
 
 ## Commands
 
