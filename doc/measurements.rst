@@ -168,6 +168,8 @@ CI under load
 
 The same run at commit 77638f4, with the library's one-call primitives, its user cache and the radix test array, ended with exit status 0 in 6 min 8 s of wall time and 13.6 core-minutes (367.7 s, 784.8 s user and 28.7 s system). It passed 640 unit tests, signed off the primitives (SIGNOFF PASS, 13 cells) and left the converter SIGNOFF OPEN with only its pending rows open.
 
+The same run at commit 922b2ea, with ``sample_dac``, its dynamic and stress benches and its fault, ended with exit status 0 in 9 min 5 s of wall time and 24.9 core-minutes (544.7 s, 1454.3 s user and 38.5 s system). It passed 705 unit tests in 218.6 s, signed off the primitives (SIGNOFF PASS) and left the converter SIGNOFF OPEN with only its pending rows open. The converter's DRC took 42 s, its spec rows 107 s and the fault 51 s of wall time there.
+
 Early state
 -----------
 

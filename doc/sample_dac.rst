@@ -181,7 +181,7 @@ Each input switch is sized in proportion to the weight of its net, so that every
      - 0.54
      - 1.08
 
-The input switches sit in the p-substrate. The VCM gates settle the top plates to within 0.2 mV of the held residue 16 ns after they close (20 ns after CLK falls) at every corner in the schematic, against 0.6 mV for a tenth of an LSB. The settling bench that holds this figure comes with the switches to the references.
+The input switches sit in the p-substrate. In the schematic, over ten periods of the dynamic bench's input, the differential top-plate voltage 16 ns after the VCM gates close (20 ns after CLK falls) is within 0.06, 0.02 and 0.11 mV of its value at the end of the period at tt, ss_hot and ff_cold, against 0.6 mV for a tenth of an LSB. The settling bench that holds this figure comes with the switches to the references.
 
 The top-plate switches are transmission gates with L = 1 um. The one between the plates (NMOS 16 um, PMOS 32 um) carries the differential current of tracking, and each one to VCM (NMOS 8 um, PMOS 16 um) carries only the common mode. At ss_hot their resistances at VCM are 1.14 kohm and 2.3 kohm (ngspice operating points of the devices alone). With 528 units of 12.45 fF and about 0.32 pF of parasitic a side, about 6.9 pF, the differential time constant is 3.9 ns and the common-mode one 16 ns. A between-switch of 4 and 8 um, with a differential time constant of 16 ns, left a third harmonic of -68.8 dBc at ff_cold in the schematic (review row AW-12).
 
@@ -197,7 +197,7 @@ The bottom-plate nets of both sides carry labels without pins in the top cell. W
 Results
 -------
 
-The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted cell at commit 1c81014. The dynamic bench also ran three mismatch samples at tt, for the row ``sndr``, which stays pending because the calibration and the comparator are not built.
+The figures below are from the extracted cell in ``.ci/run`` on a clean clone of commit 922b2ea, which gave the same figures as ``signoff run signoff/sar_adc.toml`` on the tree of commit 1c81014. The dynamic bench also ran three mismatch samples at tt, for the row ``sndr``, which stays pending because the calibration and the comparator are not built.
 
 .. list-table::
    :header-rows: 1
@@ -260,4 +260,4 @@ The power from VDDA, 11.44 uW at ss_hot, covers the bootstrap circuits, the top-
 Fault
 -----
 
-The fault ``bootstrap_cap_shorted`` applies ``tests/faults/bootstrap_cap_shorted.patch``, which joins the top plate of side P's bootstrap capacitor to its bottom plate in the layout generator. Side P's input switches then get no boosted gate, and the run at commit 1c81014 gave an SFDR of 55.52, 50.94 and 66.61 dB at tt, ss_hot and ff_cold, all under the row of 68 dB, so the fault is caught by ``spec:sampler_sfdr``. The short also takes 10 to 13 mW from VDDA through MCT and MCB.
+The fault ``bootstrap_cap_shorted`` applies ``tests/faults/bootstrap_cap_shorted.patch``, which joins the top plate of side P's bootstrap capacitor to its bottom plate in the layout generator. Side P's input switches then get no boosted gate, and the CI run at commit 922b2ea gave an SFDR of 55.52, 50.94 and 66.61 dB at tt, ss_hot and ff_cold, all under the row of 68 dB, so the fault is caught by ``spec:sampler_sfdr``. The short also takes 10 to 13 mW from VDDA through MCT and MCB.

@@ -221,7 +221,7 @@ def build(kit=None, cache=None):
     drivers = {net: moved(box, dy=CHANNEL_SHIFT) for net, box in drivers_terminals.items()}
     switches = {net: moved(box, dy=CHANNEL_SHIFT) for net, box in switches_terminals.items()}
 
-    array_vss = (1.0, -7.06)
+    array_vss = array_pins["VSS"]
     ends = {}
     for mirror in (False, True):
         bank, boot = side(builder, cells, terminals, mirror)
@@ -297,11 +297,10 @@ def build(kit=None, cache=None):
         builder.pin("m4", net, TOP_STRAP_X[0], snap(low + 2), TOP_STRAP_X[1], snap(low + 3))
 
     # names of the bottom-plate nets, as labels without pins, so that the extracted netlist keeps them
-    nets = ["9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "P", "H"]
-    for index, net in enumerate(nets):
-        y = snap(-1.84 - 0.46 * index)
-        for mirror, side_name in ((False, "BP"), (True, "BN")):
-            label(builder, "m2", side_name + net, -1.5, flip(y, mirror))
+    for pin, (x, y) in array_pins.items():
+        if pin.startswith("BOT"):
+            for mirror, side_name in ((False, "BP"), (True, "BN")):
+                label(builder, "m2", side_name + pin[3:], x, flip(y, mirror))
 
     # ports
     for net, y in phase_pins.items():
