@@ -18,11 +18,14 @@ option method=gear
 let stress = 0
 let run = 0
 while run < 2
+  * the second run moves the peaks to 600 ns, the middle of hold, about the common mode of the first
   if run = 1
-    alter @vinp[sin] = [ 1.65 1.6 500k 0 0 -18 ]
-    alter @vinn[sin] = [ 1.65 -1.6 500k 0 0 -18 ]
+    alter @vinp[sin] = [ $common 1.6 500k 0 0 -18 ]
+    alter @vinn[sin] = [ $common -1.6 500k 0 0 -18 ]
   end
   tran 0.1n 5u 0 2n
+  let centre = v(vcm)[0]
+  set common = $&centre
   let trk = v(xdut.trk)
   let trkb = v(xdut.trkb)
   let vdda = v(vdda)
