@@ -276,10 +276,10 @@ Found while building
    * - AW-12
      - The first top-plate switch between the plates was a transmission gate of 4 and 8 um (L = 1 um), a differential time constant of about 16 ns at ss_hot, inside the 20 ns that the architecture allows. The schematic of ``sample_dac`` then held a third harmonic of -68.8 dBc at ff_cold in the dynamic bench's record, 0.8 dB inside the row, although the architecture expects a linear error only from these switches. An ideal source in place of the bootstrap circuit, or ideal switches in place of the top-plate switches, each removed it (-104 and -102 dBc), and a larger bootstrap capacitor or larger VCM gates did too. The mechanism was not isolated.
      - ``sampler_sfdr`` at ff_cold, with no margin
-     - The switch between the plates is 16 and 32 um, and each switch to VCM 8 and 16 um. The schematic then gives -102 to -96 dBc at the three corners, and the extracted cell an SFDR of 94.2 to 95.6 dB.
+     - The switch between the plates is 16 and 32 um, and each switch to VCM 8 and 16 um. The schematic with these switches, and MSW still at 8 um (AW-13), gave an SFDR of 96.7 to 101.2 dB at the three corners, and the final extracted cell gives 94.2 to 95.6 dB.
      - The dynamic bench at three corners in ``signoff/sar_adc.toml``. The figures are in the sampler document.
    * - AW-13
-     - At the end of tracking ZG follows CB down, so MSW keeps the bootstrap capacitor on G while MG2 and MG1 pull G to VSS. With MSW at 8 um the capacitor lost about 2 pC a side every period (CT fell to 2.49 V at tt in the schematic), and the extracted ``sample_dac`` took 17.3 uW at tt and 18.6 uW at ss_hot from VDDA, over the 15 uW of the bootstrap circuits and sampling clocks in the power budget.
+     - At the end of tracking ZG follows CB down, so MSW keeps the bootstrap capacitor on G while MG2 and MG1 pull G to VSS. With MSW at 8 um the capacitor lost about 2 pC a side every period (CT fell to 2.49 V at tt in the schematic), and the extracted ``sample_dac`` took 17.4 uW at tt and 18.7 uW at ss_hot from VDDA in the dynamic bench, over the 15 uW of the bootstrap circuits and sampling clocks in the power budget.
      - ``power`` margin
      - MSW is 2 um. CT now falls to 2.92 V, the extracted cell takes 11.3 to 11.4 uW at the three corners, and the SFDR of the schematic stays above 95 dB.
      - ``sampler_power_uw`` of the dynamic bench, printed without a row, and the hand check in the sampler document. The converter's row ``power`` comes with the convert bench.

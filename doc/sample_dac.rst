@@ -125,7 +125,7 @@ During hold and conversion the bootstrap capacitor (CT to CB) is charged to VDDA
 
 The capacitor is an array of the library (``awatile.capacitor_array``) with a ring of dummy units. In the extracted cell G carries 44.9 fF of wiring and CT 132.3 fF, of which 82.1 fF lies between CT and CB. The boosted gate-to-source voltage during tracking is 2.84 to 2.92 V at ss_hot.
 
-MSW is kept small. At the end of tracking ZG follows CB down, so MSW stays on while MG2 and MG1 pull G down, and part of the capacitor's charge is dumped to VSS through them. In the schematic at tt the top plate CT fell to 2.49 V at the start of hold with MSW at 8 um and falls to 2.92 V with 2 um, and the extracted cell took 17.3 uW and takes 11.4 uW from VDDA (review row AW-13). The SFDR in the schematic stayed above 95 dB at every corner.
+MSW is kept small. At the end of tracking ZG follows CB down, so MSW stays on while MG2 and MG1 pull G down, and part of the capacitor's charge is dumped to VSS through them. In the schematic at tt the top plate CT fell to 2.49 V at the start of hold with MSW at 8 um and falls to 2.92 V with 2 um, and the extracted cell took 17.4 uW and takes 11.4 uW from VDDA at tt (review row AW-13). The SFDR in the schematic stayed above 95 dB at every corner.
 
 Switches
 --------
@@ -252,6 +252,8 @@ Hand checks
 -----------
 
 At ss_hot the MSB input switch (16 um) has 189.5, 214.9 and 236.0 ohm at 0.224, 1.65 and 3.076 V, with its gate 2.85 V above the input (ngspice operating points of the device alone, combined models). With the unit of 12.45 fF that the array weight bench gives at ss_hot, the MSB capacitor is 2.95 pF, so Ron x C is 0.63 ns at VCM and 0.70 ns at the top of the input range, against 1 ns. A ramp of 0.8 V/us during tracking in the extracted cell left the MSB bottom plate 0.582 mV behind the input at ss_hot, a time constant of 0.73 ns, so the extracted net adds about 15% of capacitance to the switch's load.
+
+These operating points, the ramp and the single-ended record below were run on 2026-12-23 with scratch decks on the extracted netlists of the sign-off run of the tree of commit 1c81014. The decks are not in the repository.
 
 The second harmonic of one side follows from the change of Ron over the signal. With Ron = R0 (1 + a v), the tracking error R C dv/dt has a second harmonic of relative size w R0 C (a A) / 2, where a A = (236.0 - 189.5) / (2 x 214.9) = 0.108 for the -1 dBFS sine and w R0 C = 2 pi x 468.75 kHz x 0.634 ns = 1.87e-3. This gives -79.9 dBc. The held top plate of side P alone (TOPP) in the extracted cell at ss_hot has a second harmonic of -75.1 dBc, 4.8 dB above the estimate, which leaves out the nonlinear junction capacitance of the switches on each bottom plate and the change of the boosted voltage over the input range. The second harmonics of the two sides cancel in the differential record.
 
