@@ -298,3 +298,8 @@ Found while building
      - ``boot_stress`` cannot be measured after extraction
      - The 24 bottom-plate nets carry labels without pins in the top cell of ``sample_dac``.
      - The stress bench in the sign-off run, which probes all 24 bottom plates.
+   * - AW-17
+     - At ss_hot the extracted ``sample_dac`` is not within a tenth of an LSB of its held value 20 ns after CLK falls, unlike the schematic.
+     - the hold budget
+     - None yet. The sampler document says so.
+     - Planned: the ``settling`` bench.

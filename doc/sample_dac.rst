@@ -181,7 +181,7 @@ Each input switch is sized in proportion to the weight of its net, so that every
      - 0.54
      - 1.08
 
-The input switches sit in the p-substrate. In the schematic, over ten periods of the dynamic bench's input, the differential top-plate voltage 16 ns after the VCM gates close (20 ns after CLK falls) is within 0.06, 0.02 and 0.11 mV of its value at the end of the period at tt, ss_hot and ff_cold, against 0.6 mV for a tenth of an LSB. The settling bench that holds this figure comes with the switches to the references.
+The input switches sit in the p-substrate. In the schematic, over ten periods of the dynamic bench's input, the differential top-plate voltage 16 ns after the VCM gates close (20 ns after CLK falls) is within 0.06, 0.02 and 0.11 mV of its value at the end of the period at tt, ss_hot and ff_cold, against 0.6 mV for a tenth of an LSB. On the extracted cell the held value at that instant is not within a tenth of an LSB at ss_hot (review row AW-17). The settling bench that holds this figure comes with the switches to the references.
 
 The top-plate switches are transmission gates with L = 1 um. The one between the plates (NMOS 16 um, PMOS 32 um) carries the differential current of tracking, and each one to VCM (NMOS 8 um, PMOS 16 um) carries only the common mode. At ss_hot their resistances at VCM are 1.14 kohm and 2.3 kohm (ngspice operating points of the devices alone). With 528 units of 12.45 fF and about 0.32 pF of parasitic a side, about 6.9 pF, the differential time constant is 3.9 ns and the common-mode one 16 ns. A between-switch of 4 and 8 um, with a differential time constant of 16 ns, left a third harmonic of -68.8 dBc at ff_cold in the schematic (review row AW-12).
 
