@@ -45,8 +45,9 @@ WELL_ENCLOSURE = 0.33
 CONTACT_MARGIN = 0.1
 COVER_MARGIN = 0.5
 
-# the n-well reaches this far past the cell's sides, and the n-tap stops this far inside them, so that
-# the well encloses both the outer p-diffusion and the tap's ends; abutted cells overlap their wells
+# the n-well reaches this far past the cell's sides, and both taps stop this far inside them, so that the
+# well encloses the outer p-diffusion and the n-tap's ends, and each tap implant, which spans the cell,
+# encloses its tap's ends by more than the kit's 0.125 um; abutted cells overlap their wells
 TAP_INSET = 0.165
 
 # bottom of the n-well below the p-channel origin: the kit's own well of the device, which also keeps
@@ -440,7 +441,7 @@ def frame(builder, width):
     top = height()
     builder.box("m1", 0.0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)
     builder.box("m1", 0.0, top - RAIL_WIDTH / 2, width, top + RAIL_WIDTH / 2)
-    tap_strip(builder, 0.0, width, 0.0, "psdm", width)
+    tap_strip(builder, TAP_INSET, width - TAP_INSET, 0.0, "psdm", width)
     tap_strip(builder, TAP_INSET, width - TAP_INSET, top, "nsdm", width)
     builder.box("nwell", -TAP_INSET, WELL_BOTTOM + p_origin(), width + TAP_INSET, top + TAP_WIDTH / 2 + WELL_ENCLOSURE)
     builder.box("hvi", -COVER_MARGIN / 2, -COVER_MARGIN, width + COVER_MARGIN / 2, top + COVER_MARGIN)

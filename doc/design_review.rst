@@ -303,3 +303,8 @@ Found while building
      - the hold budget
      - None yet. The sampler document says so.
      - Planned: the ``settling`` bench.
+   * - AW-18
+     - The p-tap under the VSS rail of every logic cell ran to the cell's sides, where its implant ended too, so psdm enclosed the tap's ends by 0 um against the kit's 0.125 um (psd.5a). Six cells failed: ``inv``, ``nand2``, ``dff``, ``cgff`` and both registers, at the ends of their VSS rails. The kit's KLayout deck and Magic's rules in the sign-off run passed them.
+     - DRC of every logic cell
+     - The p-tap stops 0.165 um inside the cell's sides, as the n-tap does, and its implant still spans the cell.
+     - ``tests/test_logic.py`` (every diffusion and tap of the four cells, of three rows sharing rails with gaps, and of both registers enclosed by 0.125 um; planted taps at 0.125, 0.12 and 0 um).

@@ -37,7 +37,7 @@ A cell is a row of columns at a pitch of 1.45 um, the width of one kit device. E
 - Nets cross the channel on horizontal metal 2 tracks, six to a cell at a pitch of 0.48 um. A source or drain strip runs in metal 1 to the track of its net, and a gate in metal 1 from a contact on its poly pad. Where the n-channel and the p-channel terminal of a slot are on one net, one bar crosses the whole channel and has a via on every track of that net.
 - Where they are on two nets, the n-channel terminal must reach a lower track than the p-channel one. The transmission gates of the two latches take ckb and cki in opposite order, so ckb has two tracks, one below cki for the n-channel gates and one above it for the p-channel gates, joined by the full bars of ckb's own driver.
 - Sources on a rail run in metal 1 to the VSS rail at the bottom edge or the VDD rail at the top edge. Rails are 0.48 um wide and centred on the cell edge. A p-tap under VSS and an n-tap under VDD are contacted at the same places in every column, so two rows that share a rail put their contacts on top of each other.
-- One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where the n-tap stops 0.165 um inside them. One thick-oxide (hvi) box covers the cell.
+- One n-well covers the p-channel devices and the n-tap and reaches 0.165 um past the cell's sides, where both taps stop 0.165 um inside them. Each tap's implant spans the cell, so it encloses the tap's ends by 0.165 um, more than the kit's 0.125 um. ``tests/test_logic.py`` checks that every diffusion and tap of the four cells, of three rows that share rails, and of both registers lies at least 0.125 um inside its implant. One thick-oxide (hvi) box covers the cell.
 - Each port has a metal 2 track of at least 0.9 um, lengthened into free space on its row up to 2 um, where a via from above can land.
 
 A cell's pitch is 1.45 um wide for each column and 5.60 um high, from the centre line of the VSS rail to that of the VDD rail, and the cell's origin is the left end of the VSS rail's centre line. The pitch is what abuts. ``place_rows`` steps the cells of a row by the width of their pitch and the rows by 5.60 um, so neighbours in a row meet at their side edges and two rows share a rail. The drawn box is 0.50 um wider and 1.00 um higher than the pitch, because the hvi box reaches 0.25 um past each side and 0.50 um past the top and bottom edges. The n-well reaches past the sides and the top edge as well, and the rails, taps, tap implants and tap contacts are centred on the top and bottom edges and reach past them by up to half their width. Every other shape lies inside the pitch. Where cells abut, these shapes overlap the same layers of the neighbour, and the wells and rails that overlap are on the same supply.

@@ -165,16 +165,23 @@ def test_flip_flop_has_twenty_devices_on_two_kinds():
     assert sum(name.startswith("pfet_g5v0d10v5") for name in names) == 10
 
 
-@pytest.mark.kit
-def test_contacts_of_shared_rails_coincide_whatever_the_cells():
-    # a nand2 above an inverter and a gap, sharing the VDD rail: every contact of the rail lies on a
-    # contact of the other row or on none
-    builder = CellBuilder("shared")
+def rows_sharing_rails():
+    # a nand2 between an inverter and a gap below and a gap and an inverter above, sharing the VDD rail
+    # with the row below and the VSS rail with the row above
+    builder = CellBuilder("rows")
     cells = logic.library(builder, ["inv", "nand2"])
     logic.place_rows(builder, cells, [
         [("x1", "inv", {"A": "a", "Y": "b"}), 1],
         [("x2", "nand2", {"A": "a", "B": "b", "Y": "c"})],
+        [2, ("x3", "inv", {"A": "c", "Y": "d"})],
     ])
+    return builder
+
+
+@pytest.mark.kit
+def test_contacts_of_shared_rails_coincide_whatever_the_cells():
+    # every contact of a shared rail lies on a contact of the other row or on none
+    builder = rows_sharing_rails()
     for layer, space in (("licon", 170), ("mcon", 190)):
         contacts = region(builder, layer).merged()
         assert contacts.space_check(space).is_empty()
@@ -188,6 +195,78 @@ def test_rebuild_is_byte_identical(tmp_path):
     script.build("cgff").write(first)
     script.build("cgff").write(second)
     assert first.read_bytes() == second.read_bytes()
+
+
+# the kit's least enclosure of a diffusion or a tap by its implant, away from a butting junction, in um
+IMPLANT_MARGIN = 0.125
+
+
+def implant_shortfall(builder):
+    """Boxes in um where a diffusion or tap has no implant, or lies closer to the edge of its implant than the
+    kit allows, leaving out the margin beside a diffusion or tap of the other type, which a butting edge needs."""
+    reach = round(IMPLANT_MARGIN / builder.layout.dbu)
+    active = region(builder, "diff") + region(builder, "tap")
+    bare = active - region(builder, "psdm") - region(builder, "nsdm")
+    places = [polygon.bbox().to_dtype(builder.layout.dbu) for polygon in bare.each()]
+    for own, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
+        implant = region(builder, own).merged()
+        mine = active & implant
+        theirs = active & region(builder, other)
+        short = (mine.sized(reach) - implant) - theirs.sized(reach)
+        places += [polygon.bbox().to_dtype(builder.layout.dbu) for polygon in short.each()]
+    return places
+
+
+def planted(boxes):
+    builder = CellBuilder("planted")
+    for layer, box in boxes:
+        builder.box(layer, *box)
+    return builder
+
+
+@pytest.mark.parametrize("margin, short", [(0.125, False), (0.12, True), (0.0, True)])
+def test_implant_shortfall_just_inside_and_past_the_margin(margin, short):
+    builder = planted([("tap", (0.0, 0.0, 1.0, 0.29)), ("psdm", (-margin, -0.125, 1.125, 0.415))])
+    places = implant_shortfall(builder)
+    assert bool(places) == short
+    if short:
+        assert len(places) == 1
+        assert (places[0].left, places[0].right) == pytest.approx((-0.125, -margin))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_implant_shortfall_finds_a_short_end_on_either_side(side):
+    implant = (0.0, -0.125, 1.125, 0.415) if side == "left" else (-0.125, -0.125, 1.0, 0.415)
+    places = implant_shortfall(planted([("tap", (0.0, 0.0, 1.0, 0.29)), ("psdm", implant)]))
+    assert len(places) == 1
+    assert places[0].center().x == pytest.approx(-0.0625 if side == "left" else 1.0625)
+
+
+def test_implant_shortfall_finds_a_diffusion_with_no_implant_or_part_of_one():
+    assert len(implant_shortfall(planted([("diff", (0.0, 0.0, 1.0, 0.42))]))) == 1
+    places = implant_shortfall(planted([("diff", (0.0, 0.0, 1.0, 0.42)), ("nsdm", (-0.125, -0.125, 1.125, 0.2))]))
+    assert len(places) == 2
+
+
+def test_implant_shortfall_leaves_out_a_butting_edge():
+    builder = planted([
+        ("tap", (0.0, 0.0, 1.0, 0.29)), ("psdm", (-0.125, -0.125, 1.125, 0.29)),
+        ("diff", (0.0, 0.29, 1.0, 0.71)), ("nsdm", (-0.125, 0.29, 1.125, 0.835)),
+    ])
+    assert implant_shortfall(builder) == []
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", sorted(logic.PLANS) + ["rows", "register_plain", "register_gated"])
+def test_implants_enclose_every_diffusion_and_tap_by_the_kit_margin(name):
+    if name == "rows":
+        builder = rows_sharing_rails()
+    elif name.startswith("register_"):
+        builder = load(ROOT / "primitives" / "sar_register.py").build(name.split("_")[1])
+    else:
+        builder, _ = drawn(logic.plan(name))
+    assert not region(builder, "tap").is_empty() and not region(builder, "diff").is_empty()
+    assert implant_shortfall(builder) == []
 
 
 # rows and routes
