@@ -203,17 +203,17 @@ IMPLANT_MARGIN = 0.125
 
 def implant_shortfall(builder):
     """Boxes in um where a diffusion or tap has no implant, or lies closer to the edge of its implant than the
-    kit allows, leaving out the margin beside a diffusion or tap of the other type, which a butting edge needs."""
+    kit allows on any edge but one that butts a diffusion or tap of the other type."""
     reach = round(IMPLANT_MARGIN / builder.layout.dbu)
     active = region(builder, "diff") + region(builder, "tap")
     bare = active - region(builder, "psdm") - region(builder, "nsdm")
     places = [polygon.bbox().to_dtype(builder.layout.dbu) for polygon in bare.each()]
     for own, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
         implant = region(builder, own).merged()
-        mine = active & implant
-        theirs = active & region(builder, other)
-        short = (mine.sized(reach) - implant) - theirs.sized(reach)
-        places += [polygon.bbox().to_dtype(builder.layout.dbu) for polygon in short.each()]
+        mine = (active & implant).merged()
+        theirs = (active & region(builder, other)).merged()
+        short = (mine.edges() - theirs.edges()).extended_out(reach) - implant
+        places += [polygon.bbox().to_dtype(builder.layout.dbu) for polygon in short.merged().each()]
     return places
 
 
@@ -254,6 +254,17 @@ def test_implant_shortfall_leaves_out_a_butting_edge():
         ("diff", (0.0, 0.29, 1.0, 0.71)), ("nsdm", (-0.125, 0.29, 1.125, 0.835)),
     ])
     assert implant_shortfall(builder) == []
+
+
+def test_implant_shortfall_finds_a_short_edge_near_the_other_type_that_does_not_butt_it():
+    # the implants meet 0.1 um below an n-diffusion, where the tap's psdm stops at its top edge: the tap is
+    # short by 0.125 um and the diffusion by 0.025 um
+    builder = planted([
+        ("tap", (0.0, 0.0, 1.0, 0.29)), ("psdm", (-0.125, -0.125, 1.125, 0.29)),
+        ("diff", (0.0, 0.39, 1.0, 0.81)), ("nsdm", (-0.125, 0.29, 1.125, 0.935)),
+    ])
+    places = sorted((box.bottom, box.top) for box in implant_shortfall(builder))
+    assert places == [pytest.approx((0.265, 0.29)), pytest.approx((0.29, 0.415))]
 
 
 @pytest.mark.kit
